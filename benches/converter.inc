@@ -1,0 +1,63 @@
+* ======================================================================
+* converter.inc  Whole-converter testbench harness
+* ======================================================================
+* Each deck that includes this sets tclk, mode_level and t_release, and
+* drives the nodes avdd_s (AVDD before its 1 ohm), vinp_s and vinn_s.
+
+.include ../spice/bentar.spice
+
+* ----------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------
+
+ravdd  avdd_s avdd  1
+vdvdd  dvdd_s 0     {vdd}
+rdvdd  dvdd_s dvdd  1
+vvref  vref_s 0     {vref}
+rvref  vref_s vref_l 20
+lvref  vref_l vref  1n
+
+* ----------------------------------------------------------------------
+* Clock, reset, mode
+* ----------------------------------------------------------------------
+
+vclk   clk_s  0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+rclk   clk_s  clk 50
+vrst   rst_s  0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
+rrst   rst_s  rst_n 50
+vmode  mode_s 0 {mode_level*vdd}
+rmode  mode_s mode 50
+
+* ----------------------------------------------------------------------
+* Inputs behind the source impedance
+* ----------------------------------------------------------------------
+
+rinp   vinp_s vinp 1k
+rinn   vinn_s vinn 1k
+
+* ----------------------------------------------------------------------
+* Converter
+* ----------------------------------------------------------------------
+
+xdut vinp vinn vref avdd 0 dvdd 0 clk rst_n mode
++    data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid bentar
+
+* Output register loads, one kit cell input each
+xload9 data9 0 0 dvdd dvdd load9 sky130_fd_sc_hd__buf_2
+xload8 data8 0 0 dvdd dvdd load8 sky130_fd_sc_hd__buf_2
+xload7 data7 0 0 dvdd dvdd load7 sky130_fd_sc_hd__buf_2
+xload6 data6 0 0 dvdd dvdd load6 sky130_fd_sc_hd__buf_2
+xload5 data5 0 0 dvdd dvdd load5 sky130_fd_sc_hd__buf_2
+xload4 data4 0 0 dvdd dvdd load4 sky130_fd_sc_hd__buf_2
+xload3 data3 0 0 dvdd dvdd load3 sky130_fd_sc_hd__buf_2
+xload2 data2 0 0 dvdd dvdd load2 sky130_fd_sc_hd__buf_2
+xload1 data1 0 0 dvdd dvdd load1 sky130_fd_sc_hd__buf_2
+xload0 data0 0 0 dvdd dvdd load0 sky130_fd_sc_hd__buf_2
+xloadv valid 0 0 dvdd dvdd loadv sky130_fd_sc_hd__buf_2
+
+* Output code as a voltage, for reading only
+bcode code 0 v = 512*u(v(data9) - vdd/2) + 256*u(v(data8) - vdd/2)
++              + 128*u(v(data7) - vdd/2) +  64*u(v(data6) - vdd/2)
++              +  32*u(v(data5) - vdd/2) +  16*u(v(data4) - vdd/2)
++              +   8*u(v(data3) - vdd/2) +   4*u(v(data2) - vdd/2)
++              +   2*u(v(data1) - vdd/2) +       u(v(data0) - vdd/2)

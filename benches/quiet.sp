@@ -1,0 +1,35 @@
+Bentar quiet-mode conversion of eight DC inputs
+* ======================================================================
+* quiet.sp  Quiet-mode conversion of eight inputs, with power
+* ======================================================================
+
+.param tclk       = 500n
+.param mode_level = 1
+.param t_release  = {1.6*tclk}
+.param t_first    = {3*tclk}
+.param tconv      = {16*tclk}
+
+.include eight_inputs.inc
+
+* MODE is high from reset. The logic takes it at cycle 0, so conversion 0
+* still runs with the fast load and conversions 1 to 8 are quiet.
+
+vavdd avdd_s 0 {vdd}
+
+.include converter.inc
+
+* ----------------------------------------------------------------------
+* Run and measures
+* ----------------------------------------------------------------------
+
+.save v(code) v(valid) i(vavdd) i(vvref)
+* The step is capped at 2 ns, because without a cap ngspice stops with a
+* too-small time step at a logic event. The fast deck needs 0.5 ns.
+.tran 0.1n {t_first + 9*tconv + 2*tclk} 0 2n
+
+* Power over conversions 1 to 8, AVDD and VREF
+.meas tran iavdd avg i(vavdd) from={t_first + tconv} to={t_first + 9*tconv}
+.meas tran ivref avg i(vvref) from={t_first + tconv} to={t_first + 9*tconv}
+.meas tran power_uw param='-1e6*(iavdd*vdd + ivref*vref)'
+
+.end
