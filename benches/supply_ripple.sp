@@ -46,17 +46,18 @@ vripple_on on 0 pwl(
 + {tc + 2*tconv} 0  {tc + 2*tconv + 1n} 1
 + {tc + 6*tconv} 1  {tc + 6*tconv + 1n} 0
 + {tc + 7*tconv} 0  {tc + 7*tconv + 1n} 1)
+* phase in degrees
 vripple_phase phase 0 pwl(
 + 0              0
-+ {tc + 3*tconv} 0      {tc + 3*tconv + 1n} {pi/4}
-+ {tc + 4*tconv} {pi/4} {tc + 4*tconv + 1n} {pi/2}
-+ {tc + 5*tconv} {pi/2} {tc + 5*tconv + 1n} {3*pi/4}
-+ {tc + 6*tconv} {3*pi/4} {tc + 6*tconv + 1n} 0
-+ {tc + 8*tconv} 0      {tc + 8*tconv + 1n} {pi/4}
-+ {tc + 9*tconv} {pi/4} {tc + 9*tconv + 1n} {pi/2}
-+ {tc + 10*tconv} {pi/2} {tc + 10*tconv + 1n} {3*pi/4})
++ {tc + 3*tconv} 0      {tc + 3*tconv + 1n} 45
++ {tc + 4*tconv} 45 {tc + 4*tconv + 1n} 90
++ {tc + 5*tconv} 90 {tc + 5*tconv + 1n} 135
++ {tc + 6*tconv} 135 {tc + 6*tconv + 1n} 0
++ {tc + 8*tconv} 0      {tc + 8*tconv + 1n} 45
++ {tc + 9*tconv} 45 {tc + 9*tconv + 1n} 90
++ {tc + 10*tconv} 90 {tc + 10*tconv + 1n} 135)
 
-bavdd avdd_s 0 v = vdd + ripple_peak*v(on)*sin(2*pi*ripple_freq*(time - t_sample0) + v(phase))
+bavdd avdd_s 0 v = vdd + ripple_peak*v(on)*sin(2*pi*ripple_freq*(time - t_sample0) + v(phase)*pi/180)
 
 .include converter.inc
 

@@ -16,10 +16,11 @@ BITS         = 9            # switched bits b8 .. b0
 SPACING_UM   = 1.27         # capm to capm, with m3 enclosure of the bottom plate
 
 # Estimated before layout. The top-plate strap runs on met4 over every unit,
-# the bottom-plate routes on met2/met3 below the array.
+# the bottom-plate routes on met2/met3 below the array. A bit's route must
+# not cross under the top-plate trunk unshielded: a fixed coupling per bit
+# makes the small bits heavy and shows as mid-scale DNL.
 TOP_TO_SUBSTRATE_FF_PER_UM2 = 0.012     # met4 strap and capm fringe, over the array area
-TOP_TO_BOTTOM_FF_PER_UNIT   = 0.04      # capm fringe onto the neighbouring bottom-plate route
-TOP_TO_BOTTOM_FF_PER_BIT    = 0.25      # the bit's route crossing under the top-plate trunk
+TOP_TO_BOTTOM_FF_PER_UNIT   = 0.05      # capm fringe onto the unit's own bottom-plate route
 BOTTOM_TO_SUBSTRATE_FF_PER_UNIT = 0.25  # met3 plate and local route
 BOTTOM_TO_SUBSTRATE_FF_PER_BIT  = 2.0   # route from the driver to the array
 
@@ -53,7 +54,7 @@ def netlist(side):
     lines.append(f"cts   top  avss {top_to_substrate:.2f}f")
     for bit in reversed(range(BITS)):
         units = 2 ** bit
-        top_to_bottom = TOP_TO_BOTTOM_FF_PER_BIT + TOP_TO_BOTTOM_FF_PER_UNIT * units
+        top_to_bottom = TOP_TO_BOTTOM_FF_PER_UNIT * units
         bottom_to_substrate = BOTTOM_TO_SUBSTRATE_FF_PER_BIT + BOTTOM_TO_SUBSTRATE_FF_PER_UNIT * units
         lines.append(f"ctb{bit}  top  b{bit}  {top_to_bottom:.2f}f")
         lines.append(f"cbs{bit}  b{bit}   avss {bottom_to_substrate:.2f}f")

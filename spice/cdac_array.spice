@@ -541,22 +541,22 @@ xcd top bd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * estimated wire loads
 cts   top  avss 83.23f
-ctb8  top  b8  10.49f
+ctb8  top  b8  12.80f
 cbs8  b8   avss 66.00f
-ctb7  top  b7  5.37f
+ctb7  top  b7  6.40f
 cbs7  b7   avss 34.00f
-ctb6  top  b6  2.81f
+ctb6  top  b6  3.20f
 cbs6  b6   avss 18.00f
-ctb5  top  b5  1.53f
+ctb5  top  b5  1.60f
 cbs5  b5   avss 10.00f
-ctb4  top  b4  0.89f
+ctb4  top  b4  0.80f
 cbs4  b4   avss 6.00f
-ctb3  top  b3  0.57f
+ctb3  top  b3  0.40f
 cbs3  b3   avss 4.00f
-ctb2  top  b2  0.41f
+ctb2  top  b2  0.20f
 cbs2  b2   avss 3.00f
-ctb1  top  b1  0.33f
+ctb1  top  b1  0.10f
 cbs1  b1   avss 2.50f
-ctb0  top  b0  0.29f
+ctb0  top  b0  0.05f
 cbs0  b0   avss 2.25f
 .ends cdac_array

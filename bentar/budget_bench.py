@@ -1,0 +1,285 @@
+# ======================================================================
+# budget_bench.py  Sizing budget bench with its block simulations
+# ======================================================================
+"""Command bench of the unit-capacitor budget, run once per corner.
+
+    python3 -m bentar.budget_bench benches/comparator_noise.sp
+
+The array's capacitances come from $SIGNOFF_NETLIST, the MIM figures from
+the kit files that $SIGNOFF_HEADER includes, and the switch resistances and
+comparator noise from ngspice runs in $SIGNOFF_DIR.
+"""
+
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from bentar import budget
+
+LEVELS_V = (0.0, 0.3, 0.6, 0.9, 1.2)   # sampling switch input, one side's range
+PROBE_V  = 0.01                        # across each switch while its current is read
+SETTLE   = "40n"
+
+# the settings of signoff's own deck runs
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({budget.NUMBER}|\S+)\s*$")
+ERROR_LINE  = re.compile(r"^\s*(error\b|.*\berror:)|\bfailed\b|\bnot found\b|singular matrix|timestep too small",
+                         re.IGNORECASE)
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Environment and kit
+# ----------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise budget.BadInput(f"${name} is not set")
+    return value
+
+
+def header_kit(text):
+    """Kit model folder (.../libs.tech/combined/continuous), cap corner and corner_factor of a signoff header."""
+    includes = re.findall(r"^\s*\.include\s+\"?([^\s\"]+)\"?", text, re.IGNORECASE | re.MULTILINE)
+    caps = [path for path in includes if re.search(r"parameters_cap_\w+\.spice$", path)]
+    globals_ = [path for path in includes if path.endswith("models_global.spice")]
+    if len(caps) != 1 or len(globals_) != 1:
+        raise budget.BadInput(f"the header includes {len(caps)} cap parameter files and "
+                              f"{len(globals_)} models_global files, not one of each")
+    directory = Path(caps[0]).parent
+    if Path(globals_[0]).parent != directory:
+        raise budget.BadInput("the header takes its cap parameters and models_global from different folders")
+    cap_corner = re.search(r"parameters_cap_(\w+)\.spice$", caps[0])[1]
+    return directory, cap_corner, budget.kit_parameter(text, "corner_factor", None)
+
+
+# ----------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------
+
+def figures(log):
+    """Every value printed as 'name = number', by name."""
+    values = defaultdict(list)
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            values[match[1].lower()].append(match[2])
+    return values
+
+
+def required(values, name):
+    if name not in values:
+        raise SimulationFailed(f"{name} was never printed")
+    return [budget.number(name, word) for word in values[name]]
+
+
+def run_deck(directory, name, deck):
+    """Run one deck with ngspice in batch mode and return its log."""
+    deck_path = directory / f"{name}.sp"
+    log_path = directory / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log_path.read_text()
+    if result.returncode != 0:
+        raise SimulationFailed(f"ngspice stopped with code {result.returncode} on {deck_path}, see {log_path}")
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise SimulationFailed(f"{deck_path}: {errors[0]} (see {log_path})")
+    return text
+
+
+def preamble(title, header, netlist):
+    return f"{title}\n.include {header}\n.include {netlist}\n"
+
+
+# ----------------------------------------------------------------------
+# Block simulations
+# ----------------------------------------------------------------------
+
+def sampling_switch_ohm(directory, header, netlist):
+    """Largest on-resistance of the tracking switch across the input range."""
+    lines = [preamble("sampling switch on-resistance", header, netlist),
+             "vsupply supply 0 {vdd}",
+             "rsupply supply avdd 1"]
+    for index, level in enumerate(LEVELS_V):
+        lines += [f"xswitch{index} in{index} out{index} avdd avdd 0 sample_switch",
+                  f"vin{index} in{index} 0 {level + PROBE_V / 2:g}",
+                  f"vout{index} out{index} 0 {level - PROBE_V / 2:g}"]
+    lines += [".control", "tran 0.1n 50n"]
+    for index in range(len(LEVELS_V)):
+        lines += [f"meas tran current{index} find i(vout{index}) at={SETTLE}",
+                  f"let ohm{index} = {PROBE_V:g} / abs(current{index})",
+                  f'echo "switch_ohm = $&ohm{index}"']
+    lines += [".endc", ".end", ""]
+    values = required(figures(run_deck(directory, "sample_switch", "\n".join(lines))), "switch_ohm")
+    if len(values) != len(LEVELS_V):
+        raise SimulationFailed(f"{len(values)} switch resistances for {len(LEVELS_V)} input levels")
+    return max(budget.positive("switch resistance", value) for value in values)
+
+
+def driver_ohms(directory, header, netlist, bits):
+    """Each driver's larger on-resistance, to ground and to VREF, b0 first."""
+    plates = [f"b{bit}" for bit in reversed(range(bits))]
+    lines = [preamble("driver on-resistance", header, netlist),
+             "vsupply supply 0 {vdd}",
+             "rsupply supply dvdd 1",
+             "vreference reference 0 {vref}",
+             "rreference reference vref_r 20",
+             "lreference vref_r vref 1n",
+             "",
+             "* inputs at 1, plates pulled to ground",
+             "xdown " + " ".join(["dvdd"] * bits) + " " + " ".join(f"{plate}_down" for plate in plates)
+             + " vref 0 cdac_drivers",
+             "",
+             "* inputs at 0, plates pulled to VREF",
+             "xup " + " ".join(["0"] * bits) + " " + " ".join(f"{plate}_up" for plate in plates)
+             + " vref 0 cdac_drivers"]
+    for plate in plates:
+        lines += [f"vdown_{plate} {plate}_down 0 {PROBE_V:g}",
+                  f"vup_{plate} vref {plate}_up {PROBE_V:g}"]
+    lines += [".control", "tran 0.1n 50n"]
+    for plate in plates:
+        for direction in ("down", "up"):
+            lines += [f"meas tran current_{direction}_{plate} find i(v{direction}_{plate}) at={SETTLE}",
+                      f"let ohm_{direction}_{plate} = {PROBE_V:g} / abs(current_{direction}_{plate})",
+                      f'echo "driver_{direction}_{plate}_ohm = $&ohm_{direction}_{plate}"']
+    lines += [".endc", ".end", ""]
+    values = figures(run_deck(directory, "cdac_drivers", "\n".join(lines)))
+    ohms = []
+    for bit in range(bits):
+        pair = [required(values, f"driver_{direction}_b{bit}_ohm") for direction in ("down", "up")]
+        ohms.append(max(budget.positive(f"driver resistance of b{bit}", value) for value in sum(pair, [])))
+    return tuple(ohms)
+
+
+def top_plate_devices(directory, header, netlist):
+    """Capacitance that the held sampling switch and one comparator input add to a top plate, in farads.
+
+    Taken from the imaginary part of the probe current at 1 MHz, with the
+    comparator in reset and in evaluation; the larger one counts."""
+    lines = [preamble("top-plate device capacitance", header, netlist),
+             "vsupply supply 0 {vdd}",
+             "rsupply supply avdd 1",
+             "vcommon common 0 0.6"]
+    for state, clock in (("reset", "0"), ("evaluate", "{vdd}")):
+        lines += [f"vprobe_{state} top_{state} 0 dc 0.6 ac 1",
+                  f"vclock_{state} clock_{state} 0 {clock}",
+                  f"xswitch_{state} common top_{state} 0 avdd 0 sample_switch",
+                  f"xcomparator_{state} top_{state} common clock_{state} 0 out_p_{state} out_n_{state} avdd 0 comparator"]
+    lines += [".control", "ac lin 1 1meg 1meg"]
+    for state in ("reset", "evaluate"):
+        lines += [f"let cap_{state} = abs(imag(i(vprobe_{state}))) / (2 * pi * 1e6)",
+                  f'echo "top_devices_farad = $&cap_{state}"']
+    lines += [".endc", ".end", ""]
+    values = required(figures(run_deck(directory, "top_plate_devices", "\n".join(lines))), "top_devices_farad")
+    if len(values) != 2:
+        raise SimulationFailed(f"{len(values)} top-plate capacitances for two comparator states")
+    return max(budget.positive("top-plate device capacitance", value) for value in values)
+
+
+def deck_body(path):
+    """A deck's lines after its title."""
+    lines = budget.read_text(path).splitlines()
+    if len(lines) < 2:
+        raise budget.BadInput(f"{path} holds no deck")
+    return "\n".join(lines[1:]) + "\n"
+
+
+def standard_cells(body, kit_models, directory):
+    """Copy the kit's subcircuits of every standard cell that a deck names, as signoff does for its decks."""
+    names = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", body, re.IGNORECASE)))
+    library = kit_models.parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    text = budget.read_text(library) if names else ""
+    cells = []
+    for name in names:
+        found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if not found:
+            raise budget.BadInput(f"{library} has no {name}")
+        cells.append(found[0])
+    path = directory / "standard_cells.spice"
+    path.write_text("* standard cells named by the comparator noise deck\n" + "\n\n".join(cells) + "\n")
+    return path
+
+
+def comparator_noise(directory, header, netlist, body, kit_models):
+    """rms noise in nominal LSB of each mode, at every common mode the deck runs."""
+    cells = standard_cells(body, kit_models, directory)
+    deck = preamble("comparator noise", header, netlist) + f".include {cells}\n" + body
+    values = figures(run_deck(directory, "comparator_noise", deck))
+    return {mode: required(values, f"noise_{mode}_lsb") for mode in ("fast", "quiet")}
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise budget.BadInput("usage: python3 -m bentar.budget_bench COMPARATOR_NOISE_DECK")
+    noise_body = deck_body(Path(arguments[0]))
+    directory = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    kelvin = budget.number("SIGNOFF_TEMP", environment("SIGNOFF_TEMP")) + 273.15
+
+    # kit and array
+    kit_models, cap_corner, corner_factor = header_kit(budget.read_text(header))
+    mim = budget.read_mim(kit_models, cap_corner, corner_factor)
+    drawn = budget.read_array(netlist)
+    array = drawn.array
+
+    # block simulations
+    (directory / ".spiceinit").write_text(SPICEINIT.format(root=Path.cwd()))
+    switches = budget.Switches(sampling_switch_ohm(directory, header, netlist),
+                               driver_ohms(directory, header, netlist, array.bits))
+    noise = comparator_noise(directory, header, netlist, noise_body, kit_models)
+
+    # The switch and the comparator load the top plate as much as its wiring.
+    devices = top_plate_devices(directory, header, netlist)
+    array = dataclasses.replace(array, top_to_ground=array.top_to_ground + devices)
+
+    # budget as drawn, and the sweep
+    drawn_budget = budget.budget(array, mim, drawn.width_um, drawn.length_um, switches, noise, kelvin)
+    rows = budget.sweep(array, mim, switches, noise, kelvin)
+    budget.write_table(rows, directory / "sweep.csv")
+    best = budget.smallest_within(rows, budget.LIMIT_LSB)
+
+    print(f"budget_lsb = {drawn_budget.total_lsb:.6g}")
+    print(f"thermal_lsb = {drawn_budget.thermal_lsb:.6g}")
+    print(f"comparator_lsb = {drawn_budget.comparator_lsb:.6g}")
+    print(f"mismatch_lsb = {drawn_budget.mismatch_lsb:.6g}")
+    print(f"unit_fF = {drawn_budget.unit_farad * 1e15:.6g}")
+    if best is None:
+        print(f"no unit up to {budget.SWEEP_UM[-1]} um is within {budget.LIMIT_LSB} LSB", file=sys.stderr)
+    else:
+        print(f"best_side_um = {best.width_um:.6g}")
+    print(f"top_devices_fF = {devices * 1e15:.6g}")
+    print(f"sample_switch_ohm = {switches.sampling_ohm:.6g}")
+    for bit, ohm in enumerate(switches.driver_ohms):
+        print(f"driver_b{bit}_ohm = {ohm:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (budget.BadInput, SimulationFailed) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,153 @@
+=====================
+Bentar design review
+=====================
+
+1 Scope
+=======
+
+The converter plan was reviewed against the specification before design work
+began. Each finding below was shown by a worked case. The first table holds the
+findings of the first review (DR1 to DR12), which were fixed in the plan before
+any block was drawn. The second holds the cases of a second review of the plan
+(R1 to R4), which reached the project while the first blocks were being built.
+
+2 First review
+==============
+
+The table below gives each finding with its failing case, the fix now in the
+design and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss_cold, 1.62 V, an input near 0.81 V leaves both devices of a
+       standard-threshold transmission gate off, so tracking keeps tens of LSB
+       of the previous sample.
+     - high
+     - Low-threshold devices, and a pfet n-well that follows the input while
+       tracking.
+     - ``switch`` (on-resistance across 0 to 1.2 V, time-constant spread) at
+       every corner, ``code_error`` at ss_cold
+   * - DR2
+     - The nfet_01v8_lvt leaks about 0.35 nA/um at ff_hot, so a wide switch
+       droops a held top plate by 0.7 LSB over ten fast decisions.
+     - medium
+     - A droop limit of 0.25 LSB over the hold at ff_hot, met by the switch's
+       device choice and size.
+     - ``switch`` (droop in fast and quiet mode), ``code_error`` at ff_hot
+   * - DR3
+     - A pfet_01v8 input pair has no headroom at ss_cold with 0.6 V common
+       mode, so D9 is never resolved in 31.25 ns.
+     - high
+     - pfet_01v8_lvt pair, resolution and noise checked at 0.6 V and 0.05 V
+       common mode.
+     - ``comparator`` (resolution time), ``comparator_noise``, ``code_error``
+       at ss_cold
+   * - DR4
+     - The pair's offset budget left out the factor of the square root of two
+       and used the wrong device, and a 30-sample 3-sigma can read 1.26 times
+       high.
+     - medium
+     - 7 LSB for the pair (at least 8 um\ :sup:`2` a device), a true total of
+       at most 9.5 LSB.
+     - ``offset`` (30 samples)
+   * - DR5
+     - A single 0 V conversion hides an offset that differs between D9 and the
+       later decisions, with missing codes near mid-scale.
+     - medium
+     - Offset from a line through the codes of 0 and +-0.15 V, and a sample
+       whose codes are not monotonic fails.
+     - ``offset`` and its post
+   * - DR6
+     - At ff_hot the MIM is 1.78 fF/um\ :sup:`2`, so a 1.5 um unit misses the
+       0.5 LSB budget.
+     - medium
+     - ff_hot is the sizing corner, and the budget tool sweeps the unit.
+     - ``budget`` at every corner, sweep table in the datasheet
+   * - DR7
+     - The comparator's noise and power shares disagreed, so the quiet-mode
+       comparator alone would need 8 uW.
+     - medium
+     - 0.067 LSB rms at 2.1 pJ a decision in fast mode, 0.05 LSB at 3.6 pJ in
+       quiet mode, load ratio 1.8.
+     - ``comparator`` (energy), ``comparator_noise``, ``power_fast``,
+       ``power_quiet``
+   * - DR8
+     - A 0.25 ns time-constant spread limit was five times tighter than 56 dB
+       needs, and forced a switch with more parasitics.
+     - medium
+     - A 1.0 ns limit, and the model carries the on-resistance against input.
+     - ``switch`` (time-constant spread), ``sndr``
+   * - DR9
+     - The quiet deck at the fast deck's step settings needs about 40 CPU
+       minutes, past the time-out.
+     - medium
+     - The quiet deck has its own step cap and time budget.
+     - ``quiet`` CPU time in the README
+   * - DR10
+     - With only ``.sv`` files vlnggen builds a library named ``.so``, so no
+       whole-converter deck loads the logic.
+     - low
+     - The d_cosim wrapper is ``rtl/sar_cosim.v`` and comes first.
+     - ``make cosim`` in CI, every whole-converter deck
+   * - DR11
+     - An input at 90 % of full scale clips to code 0 once the top-plate
+       parasitic passes 10.7 % of the array.
+     - low
+     - Test inputs within +-85 % of full scale, every bit toggling for gains
+       of 0.85 to 1.
+     - ``conversion`` post, which fails on code 0 or 1023
+   * - DR12
+     - Leaving quiet mode while the clock speeds up runs up to 18 cycles with
+       the quiet load at 31.25 ns half-cycles.
+     - low
+     - The datasheet gives the order of mode changes.
+     - Datasheet section on modes, logic bench (pending)
+
+3 Second review
+===============
+
+The table below gives each case of the second review, with what was run and
+how it was resolved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - R1
+     - Hold droop was limited in fast mode only. Quiet mode holds for 5 us, so
+       the same switch could droop about 2 LSB at ff_hot, depending on input.
+     - medium
+     - RESOLUTION_R1
+     - COVER_R1
+   * - R2
+     - The comparator's offset moves with common mode from D9 to D0. Without
+       redundancy a change of a few LSB leaves missing codes that no bench saw.
+     - medium
+     - RESOLUTION_R2
+     - COVER_R2
+   * - R3
+     - The code-error and supply-ripple benches simulate the schematic array,
+       while their rows ask for the extracted one.
+     - medium
+     - RESOLUTION_R3
+     - COVER_R3
+   * - R4
+     - 10 MHz ripple is locked to the 1 MS/s rate, so two phases can miss the
+       worst code shift.
+     - low
+     - The ripple bench steps the phase through 0, 45, 90 and 135 degrees
+       against the sampling edge, for each input.
+     - ``supply_ripple``
