@@ -128,12 +128,13 @@ iron top4 0 5u
 save v(half) v(smp1) v(in4) v(top4) v(top1) v(top2) v(top3)
 + v(tf1) v(tf2) v(tf3) v(tf4) v(tf5) v(tf6) v(tr1) v(tr2) v(tr3) v(tr4) v(tr5) v(tr6)
 let lsb = 2.34375e-3
-let csample = 5.8e-12
+let csample = 3.3e-12
 let slope = 1e6
 
 * ---- on-resistance against input --------------------------------------
 
-* The time constant is the switch's own resistance times 5.8 pF, without
+* The time constant is the switch's own resistance times 3.3 pF (array,
+* its wiring, the switch and the comparator input at tt), without
 * the 1 kOhm source.
 dc vin4 0 1.2 0.025
 let ron = (v(in4) - v(top4)) / 5e-6

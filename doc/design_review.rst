@@ -130,24 +130,24 @@ how it was resolved.
      - Hold droop was limited in fast mode only. Quiet mode holds for 5 us, so
        the same switch could droop about 2 LSB at ff_hot, depending on input.
      - medium
-     - RESOLUTION_R1
-     - COVER_R1
+     - Fixed. The droop limit of 0.25 LSB now holds for the 5 us quiet hold too, at every corner, with the plate held at one extreme and the input at the other. The switch uses a standard-threshold nfet with 8 um fingers, and a quiet conversion is run at ff_hot.
+     - ``switch`` (row ``switch_droop_quiet``), ``quiet`` at ff_hot (row ``quiet_code_error_hot``)
    * - R2
      - The comparator's offset moves with common mode from D9 to D0. Without
        redundancy a change of a few LSB leaves missing codes that no bench saw.
      - medium
-     - RESOLUTION_R2
-     - COVER_R2
+     - Still open. Each mismatch sample's comparator offset is found at the common modes of D9 to D0, and its spread is held to 0.5 LSB at 3 sigma. The spread is 1.00 LSB (mean plus 3 sigma), so the row is listed. The model is to take the offset at each decision's common mode.
+     - ``comparator_offset`` (row ``comparator_offset_shift``, 30 samples), open item ``model``
    * - R3
      - The code-error and supply-ripple benches simulate the schematic array,
        while their rows ask for the extracted one.
      - medium
-     - RESOLUTION_R3
-     - COVER_R3
+     - Not built yet. The array is not drawn, so the benches simulate its schematic with estimated wire loads. The rule that ``conversion``, ``supply_ripple`` and ``agreement`` use the netlist extracted from the drawn array in the same run, and fail without it, stands in the open item.
+     - open item ``extracted_array``
    * - R4
      - 10 MHz ripple is locked to the 1 MS/s rate, so two phases can miss the
        worst code shift.
      - low
-     - The ripple bench steps the phase through 0, 45, 90 and 135 degrees
+     - Fixed. The ripple bench steps the phase through 0, 45, 90 and 135 degrees
        against the sampling edge, for each input.
      - ``supply_ripple``

@@ -11,7 +11,7 @@ from pathlib import Path
 # Array and wire-load estimates
 # ----------------------------------------------------------------------
 
-UNIT_SIDE_UM = 2.2          # chosen by the unit-capacitor budget
+UNIT_SIDE_UM = 1.55         # smallest within 0.5 LSB at ff_hot, budget bench
 BITS         = 9            # switched bits b8 .. b0
 SPACING_UM   = 1.27         # capm to capm, with m3 enclosure of the bottom plate
 

@@ -12,7 +12,7 @@
 
 * ---- b8, 256 units ----------------------------------------------------
 
-* 190 ohm and 420 ohm at tt, into 1.5 pF through the array
+* 190 ohm and 420 ohm at tt, into about 0.9 pF through the array
 xn8 b8 d8 avss avss sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xp8 b8 d8 vref vref sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 ad=4.64  as=4.64  pd=32.58 ps=32.58
 

@@ -21,10 +21,10 @@ xinvp2 smpd smpb avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * pfet and its charge injection. Keep its fingers at 7 um or wider, as the
 * kit's models leak 20 times more per um at ff_hot below that width.
 
-* 0.2 nA off at ff_hot, for 0.2 LSB of droop over 5 us
-xswn in smp  out pwell sky130_fd_pr__nfet_01v8     w=40 l=0.15 ad=11.6 as=11.6 pd=82.9   ps=82.9   nf=5
-* 167 ohm peak near 0.9 V at ss_cold, for a 0.86 ns spread
-xswp in smpb out nwell sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=164.64 ps=164.64 nf=8
+* 0.12 nA off at ff_hot, for about 0.2 LSB of droop over 5 us on 3.3 pF
+xswn in smp  out pwell sky130_fd_pr__nfet_01v8     w=24 l=0.15 ad=4.64 as=4.64 pd=34.32  ps=34.32  nf=3
+* 280 ohm peak near 0.9 V at ss_cold, for a spread under 1 ns on 3.3 pF
+xswp in smpb out nwell sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=6.96 as=6.96 pd=55.74  ps=55.74  nf=6
 
 * ---- well switches ----------------------------------------------------
 
