@@ -47,6 +47,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

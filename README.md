@@ -33,7 +33,59 @@ from capacitor mismatch and parasitics stay within 0.5 LSB.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives every row of `signoff/bentar.toml` with its worst
+figure over the corners that the row names. Each figure comes from the
+bench named in the Run column, run by `signoff sim signoff/bentar.toml BENCH`
+at the corners given, on the schematic netlists (every block as transistors,
+the array with estimated wire loads) with the logic co-simulated. The CI run
+of `signoff run signoff/bentar.toml` repeats every one of them.
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| code_error | ≤ 1 LSB | 0.74 LSB | ff_hot (tt 0.42, ss_cold 0.55) | schematic | `conversion` |
+| code_error_tt | ≤ 1 LSB | 0.42 LSB | tt | schematic | `conversion` |
+| quiet_code_error | ≤ 1 LSB | 0.60 LSB | tt | schematic | `quiet` |
+| quiet_code_error_hot | ≤ 1 LSB | 0.80 LSB | ff_hot | schematic | `quiet` |
+| offset | ±12 LSB, 3σ | 5.0 LSB | tt, 30 samples | schematic | `offset` |
+| supply_ripple | ≤ 1 LSB | 0 LSB | every corner, four phases | schematic | `supply_ripple` |
+| sizing_budget | ≤ 0.5 LSB | 0.489 LSB | ff_hot (tt 0.381, ss_cold 0.301) | model, estimated parasitics | `budget` |
+| power_fast | ≤ 50 µW | 25.0 µW | tt | schematic | `conversion` |
+| power_quiet | ≤ 8 µW | 4.43 µW | tt | schematic | `quiet` |
+| comparator_noise_quiet (stretch) | ≤ 0.3 LSB | 0.049 LSB rms | ff_hot | schematic, .noise estimate | `comparator_noise` |
+| comparator_noise_fast | ≤ 0.067 LSB | 0.064 LSB rms | ff_hot | schematic, .noise estimate | `comparator_noise` |
+| comparator_resolve_fast | ≤ 15 ns | 10.2 ns | ss_cold | schematic | `comparator` |
+| comparator_resolve_quiet | ≤ 200 ns | 17.4 ns | ss_cold | schematic | `comparator` |
+| comparator_wrong_decisions | 0 | 0 | every corner | schematic | `comparator` |
+| comparator_offset_shift | ≤ 0.5 LSB, 3σ | **1.00 LSB, not met** | tt, 30 samples | schematic | `comparator_offset` |
+| switch_tau_spread | ≤ 1 ns | 0.82 ns | ss_cold | schematic | `switch` |
+| switch_droop_fast | ≤ 0.25 LSB | 0.027 LSB | ff_hot | schematic | `switch` |
+| switch_droop_quiet | ≤ 0.25 LSB | 0.22 LSB | ff_hot | schematic | `switch` |
+| drivers_settle | ≤ 25 ns | 5.9 ns | ss_cold | schematic | `drivers` |
+| sndr, model_agreement, model_dnl (stretch) | | not built | | model | |
+| logic_bench, logic_reset, flow_* | | not built | | logic | |
+
+Every row that is not met, and every part of the specification not built
+yet, stands in `signoff/pending` with its reason. The code-error and ripple
+rows are met on the schematic array. The specification asks for them on the
+array extracted from its layout, which is not drawn yet.
+
+The unit capacitor is a 1.55 µm square of `sky130_fd_pr__cap_mim_m3_1`
+(5.8 fF at tt, 4.6 fF at ff_hot), the smallest drawable step within the
+budget at ff_hot, the worst corner.
+
+## CPU time
+
+The table below gives the ngspice CPU time of the longest benches, one
+thread each, from the runs above.
+
+| Bench | Each run | Runs in CI | Total |
+|---|---|---|---|
+| `conversion`, nine fast conversions | 2.9 to 3.2 min | 3 corners | 10 min |
+| `quiet`, nine quiet conversions, 2 ns step cap | 3.8 to 4.2 min | 2 corners | 8 min |
+| `supply_ripple`, eleven fast conversions | 3.8 to 3.9 min | 3 corners | 12 min |
+| `offset`, four fast conversions | 1.7 min | 30 samples | 50 min |
+| `comparator_offset`, five binary searches | 0.3 min | 30 samples | 10 min |
+| `switch`, `drivers`, `comparator`, `comparator_noise`, `budget` | under 0.5 min | 3 corners | 6 min |
 
 ## Use
 
