@@ -1,0 +1,135 @@
+================
+Bentar datasheet
+================
+
+10-bit differential SAR ADC, SKY130, 1 MS/s and 125 kS/s
+
+1 Description
+=============
+
+Bentar converts a differential input of up to ±1.2 V around a 0.6 V common
+mode into a 10-bit offset-binary code. The input is sampled on the top plates
+of two binary-weighted MIM arrays through CMOS transmission gates. The arrays
+switch monotonically, so after each decision one bit capacitor of the higher
+side falls from VREF to ground. A PMOS-input StrongARM latch compares the two
+top plates. Its integration nodes carry a small load in fast mode and a larger
+one in quiet mode, which lowers its noise at a quarter of the clock rate. No
+part of the converter draws static bias current.
+
+2 Pins
+======
+
+The IP has the pins listed below.
+
+=========  =========  =========================================================
+Pin        Direction  Function
+=========  =========  =========================================================
+VINP       in         positive analog input, 0 to 1.2 V
+VINN       in         negative analog input, 0 to 1.2 V
+VREF       supply     1.2 V reference, supplies the bottom-plate drivers
+AVDD       supply     analog supply, 1.62 to 1.98 V
+AVSS       supply     analog ground
+DVDD       supply     logic supply, 1.62 to 1.98 V
+DVSS       supply     logic ground
+CLK        in         conversion clock, 16 MHz (fast) or 2 MHz (quiet)
+RST_N      in         reset, active low, asserted asynchronously
+MODE       in         0 selects fast mode, 1 selects quiet mode
+DATA[9:0]  out        last conversion result, offset binary
+VALID      out        high for one clock cycle when DATA changes
+=========  =========  =========================================================
+
+3 Operation
+===========
+
+3.1 Conversion
+--------------
+
+A conversion takes 16 clock cycles in both modes. In cycles 0 to 5 the
+switches track the inputs with every bottom plate at VREF. The switches open
+on the rising edge that starts cycle 6. Cycles 6 to 15 make ten decisions,
+D9 first. In each decision cycle the arrays settle while CLK is high and the
+comparator evaluates while CLK is low. The decision is registered on the next
+rising edge, and for D9 to D1 the higher side's capacitor of the next lower
+bit falls to ground on that edge. DATA and VALID change on the rising edge
+that starts the next cycle 0.
+
+The code is 512 or more for a positive differential input. Capacitance on the
+top plates other than the array's (wiring, the held switch, the comparator
+input) attenuates the array's steps, so the codes reach 0 and 1023 slightly
+inside ±1.2 V. At tt the gain is about 1.06 codes per nominal LSB
+(``conversion``, tt), so full scale is about ±1.14 V.
+
+3.2 Modes
+---------
+
+The two modes are given in the table below.
+
+=====  ====  ======  ========  ==========  ========================
+Mode   MODE  CLK     Rate      Track time  Half-cycle per decision
+=====  ====  ======  ========  ==========  ========================
+fast   0     16 MHz  1 MS/s    375 ns      31.25 ns
+quiet  1     2 MHz   125 kS/s  3 us        250 ns
+=====  ====  ======  ========  ==========  ========================
+
+MODE passes through two flip-flops and is taken at cycle 0, so it changes
+the comparator load only between conversions. Quiet mode must run with CLK
+at 2 MHz or below, because the quiet load is not specified at a 31.25 ns
+half-cycle. To enter quiet mode, lower CLK to 2 MHz first and then raise
+MODE. To leave it, lower MODE and keep CLK at 2 MHz for two more
+conversions before raising it to 16 MHz.
+
+3.3 Reset
+---------
+
+RST_N is asserted asynchronously and released on the second rising edge of
+CLK after it rises. Reset returns every bottom plate to VREF, closes the
+sampling switches, holds the comparator in reset and clears DATA and VALID.
+The first conversion starts at release, and the first VALID follows 16
+cycles later.
+
+4 Performance
+=============
+
+The table below gives the performance at the three sign-off corners: tt
+(1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, high RC) and ff_hot (1.98 V, 105 °C,
+low RC). Every figure is from a simulation of the schematic netlists, every
+block as transistors, with the array's wire loads estimated, because the
+array is not drawn yet. The run column names the bench of
+``signoff/bentar.toml`` that produced the figure.
+
+==============================================  ===========  =========  =============  ====================
+Parameter                                       Condition    Value      Limit          Run
+==============================================  ===========  =========  =============  ====================
+Code error after offset and gain removal        fast, worst  0.74 LSB   1 LSB          ``conversion``
+Code error after offset and gain removal        quiet, tt    0.60 LSB   1 LSB          ``quiet``
+Offset, 3 sigma of 30 samples                   fast, tt     5.0 LSB    12 LSB         ``offset``
+Code shift under 20 mV, 10 MHz on AVDD          worst        0 LSB      1 LSB          ``supply_ripple``
+Analog and reference power                      fast, tt     25.0 µW    50 µW          ``conversion``
+Analog and reference power                      quiet, tt    4.43 µW    8 µW           ``quiet``
+Unit-capacitor budget                           ff_hot       0.489 LSB  0.5 LSB        ``budget``
+Comparator noise, .noise estimate               fast, worst  0.064 LSB  0.067 LSB      ``comparator_noise``
+Comparator noise, .noise estimate               quiet, worst 0.049 LSB  0.3 LSB        ``comparator_noise``
+Comparator offset change, D9 to D0, 3 sigma     tt           1.00 LSB   0.5 LSB (open) ``comparator_offset``
+==============================================  ===========  =========  =============  ====================
+
+SNDR, INL and DNL come from the real-number model, which is not built yet.
+The area is not known until the array and the blocks are drawn.
+
+5 Unit capacitor
+================
+
+The unit is a 1.55 µm square of ``sky130_fd_pr__cap_mim_m3_1``, 5.8 fF at tt
+and 4.6 fF at ff_hot. It is the smallest drawable square for which 3 sigma
+sampled thermal noise, 3 sigma comparator noise and the worst INL or DNL
+from mismatch and parasitics stay within 0.5 LSB at ff_hot, the worst corner,
+following section II of Minimum Unit Capacitance Calculation for
+Binary-Weighted Capacitor Arrays. The table below gives the terms at the
+chosen unit (``budget``).
+
+========  =========  ==========  =========  =========
+Corner    Thermal    Comparator  Mismatch   Total
+========  =========  ==========  =========  =========
+tt        0.109 LSB  0.140 LSB   0.132 LSB  0.381 LSB
+ss_cold   0.086 LSB  0.090 LSB   0.125 LSB  0.301 LSB
+ff_hot    0.137 LSB  0.212 LSB   0.140 LSB  0.489 LSB
+========  =========  ==========  =========  =========

@@ -73,10 +73,21 @@ The unit capacitor is a 1.55 µm square of `sky130_fd_pr__cap_mim_m3_1`
 (5.8 fF at tt, 4.6 fF at ff_hot), the smallest drawable step within the
 budget at ff_hot, the worst corner.
 
+## Planted faults
+
+The table below lists the faults planted in a copy of the project by
+`signoff run`, each of which must turn a passing row into a failing one.
+
+| Fault | Patch | Row that must fail |
+|---|---|---|
+| switch nfet drawn as 4 um fingers | `tests/faults/switch_narrow_fingers.patch` | switch_droop_quiet |
+
+The faults of the model, the layout and the logic come with those parts.
+
 ## CPU time
 
-The table below gives the ngspice CPU time of the longest benches, one
-thread each, from the runs above.
+The table below gives the time of each bench, one ngspice thread each, read
+from the logs of the `signoff sim` runs above and of the CI run.
 
 | Bench | Each run | Runs in CI | Total |
 |---|---|---|---|
@@ -85,7 +96,12 @@ thread each, from the runs above.
 | `supply_ripple`, eleven fast conversions | 3.8 to 3.9 min | 3 corners | 12 min |
 | `offset`, four fast conversions | 1.7 min | 30 samples | 50 min |
 | `comparator_offset`, five binary searches | 0.3 min | 30 samples | 10 min |
-| `switch`, `drivers`, `comparator`, `comparator_noise`, `budget` | under 0.5 min | 3 corners | 6 min |
+| `switch`, `drivers`, `comparator`, `comparator_noise`, `budget` | under 0.5 min | 3 corners | 2 min |
+
+The first whole CI run, without the planted fault, took 737 s of wall time
+on 8 cores. The fault check alone (`signoff run signoff/bentar.toml --only
+faults -j 4`) took 1283 s, because it repeats the rows without the fault
+before it plants it.
 
 ## Use
 
@@ -117,4 +133,4 @@ prints.
 | `bentar/` | Python: unit-capacitor budget, bench figures |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | pytest tests and their cases |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, design review and design notes |
