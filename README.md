@@ -98,10 +98,10 @@ from the logs of the `signoff sim` runs above and of the CI run.
 | `comparator_offset`, five binary searches | 0.3 min | 30 samples | 10 min |
 | `switch`, `drivers`, `comparator`, `comparator_noise`, `budget` | under 0.5 min | 3 corners | 2 min |
 
-The first whole CI run, without the planted fault, took 737 s of wall time
-on 8 cores. The fault check alone (`signoff run signoff/bentar.toml --only
-faults -j 4`) took 1283 s, because it repeats the rows without the fault
-before it plants it.
+The whole CI run (`.ci/run` on a fresh clone, planted fault included) took
+770 s of wall time on 8 cores and ended with SIGNOFF OPEN. Run alone with
+`--only faults`, the fault check takes about 21 minutes at `-j 4`, because it
+then repeats every row without the fault before it plants it.
 
 ## Use
 
