@@ -11,7 +11,7 @@ from pathlib import Path
 # Array and wire-load estimates
 # ----------------------------------------------------------------------
 
-UNIT_SIDE_UM = 1.55         # smallest within 0.5 LSB at ff_hot, budget bench
+UNIT_SIDE_UM = 1.55         # next step above the budget sweep's 1.50 um at ff_hot
 BITS         = 9            # switched bits b8 .. b0
 SPACING_UM   = 1.27         # capm to capm, with m3 enclosure of the bottom plate
 
