@@ -2,8 +2,9 @@
 * cdac_array.spice  One side's binary-weighted MIM array
 * ======================================================================
 * Written by spice/cdac_array.py; edit the script, not this file.
-* Unit: sky130_fd_pr__cap_mim_m3_1 square of 1.55 um, top plate on capm.
-* Wire loads are estimates until the array is drawn.
+* Unit: sky130_fd_pr__cap_mim_m3_1 square of 1.55 um, top plate on capm,
+* the smallest drawable step that the budget accepts at ff_hot.
+* No wire loads: the drawn array's extraction carries them.
 
 .subckt cdac_array top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd avss
 
@@ -533,30 +534,9 @@ xc2_3 top b2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 xc1_0 top b1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 xc1_1 top b1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 
-* b0  1 units
+* b0  1 unit
 xc0_0 top b0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 
 * dummy unit, plate held at VREF
 xcd top bd sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-
-* estimated wire loads
-cts   top  avss 54.97f
-ctb8  top  b8  12.80f
-cbs8  b8   avss 66.00f
-ctb7  top  b7  6.40f
-cbs7  b7   avss 34.00f
-ctb6  top  b6  3.20f
-cbs6  b6   avss 18.00f
-ctb5  top  b5  1.60f
-cbs5  b5   avss 10.00f
-ctb4  top  b4  0.80f
-cbs4  b4   avss 6.00f
-ctb3  top  b3  0.40f
-cbs3  b3   avss 4.00f
-ctb2  top  b2  0.20f
-cbs2  b2   avss 3.00f
-ctb1  top  b1  0.10f
-cbs1  b1   avss 2.50f
-ctb0  top  b0  0.05f
-cbs0  b0   avss 2.25f
 .ends cdac_array
