@@ -13,12 +13,13 @@ Comparator resolution time and energy
 * ---- Supplies ------------------------------------------------------
 vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 {vdd}
+vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 1
 vhalf halfvdd 0 {vdd/2}
+vhalfd halfdvdd 0 {dvdd/2}
 
-* ---- Inputs: +-0.1 LSB alternating, 0.6 V then 0.05 V --------------
-vcm  cm 0 pulse(0.6 0.05 {tcm-1n} 2n 2n 1 2)
+* ---- Inputs: +-0.1 LSB alternating, 0.6 V then 0.02 V --------------
+vcm  cm 0 pulse(0.6 0.02 {tcm-1n} 2n 2n 1 2)
 vsp  inp_s cm pulse({vd/2} {-vd/2} {tdel+tper/2-0.5n} 1n 1n {tper-1n} {2*tper})
 vsn  inn_s cm pulse({-vd/2} {vd/2} {tdel+tper/2-0.5n} 1n 1n {tper-1n} {2*tper})
 rinp inp_s inp 1k
@@ -27,10 +28,10 @@ ctp  inp 0 3.3p
 ctn  inn 0 3.3p
 
 * ---- Clock and mode through kit buffers ----------------------------
-vclk clk_s 0 pulse(0 {vdd} {tdel-0.5n} 1n 1n {tper/2-1n} {tper})
+vclk clk_s 0 pulse(0 {dvdd} {tdel-0.5n} 1n 1n {tper/2-1n} {tper})
 rclk clk_s clk_b 50
 xbclk clk_b 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
-vmode mode_s 0 {qmode*vdd}
+vmode mode_s 0 {qmode*dvdd}
 xbmode mode_s 0 0 dvdd dvdd quiet sky130_fd_sc_hd__buf_2
 
 * ---- Comparator and logic load -------------------------------------
@@ -41,10 +42,10 @@ xln outn 0 0 dvdd dvdd loadn sky130_fd_sc_hd__buf_2
 .option noinit
 
 .control
-save v(clk) v(outp) v(outn) v(halfvdd) v(avdd_s) i(vavdd)
+save v(clk) v(outp) v(outn) v(halfvdd) v(halfdvdd) v(avdd_s) i(vavdd)
 
 * ---- Decisions and energy ------------------------------------------
-* Cycles 2 to 5 run at 0.6 V and 8 to 11 at 0.05 V, alternating in sign,
+* Cycles 2 to 5 run at 0.6 V and 8 to 11 at 0.02 V, alternating in sign,
 * so every decision flips the SR latch. Each delay and decision starts
 * at an impossible value that stays if its measure fails.
 let mode = 0
@@ -61,6 +62,7 @@ while mode < 2
   end
   let tdel = 20e-9
   let half = v(halfvdd)[0]
+  let half_logic = v(halfdvdd)[0]
   let worst_high = 0
   let worst_low = 0
   let wrong = 0
@@ -74,11 +76,11 @@ while mode < 2
     let delay_p = 1
     let delay_n = 1
     if cycle % 2 = 0
-      meas tran delay_p trig v(clk) val=$&half rise=1 td=$&tclk targ v(outp) val=$&half rise=1 td=$&tclk
-      meas tran delay_n trig v(clk) val=$&half rise=1 td=$&tclk targ v(outn) val=$&half fall=1 td=$&tclk
+      meas tran delay_p trig v(clk) val=$&half_logic rise=1 td=$&tclk targ v(outp) val=$&half rise=1 td=$&tclk
+      meas tran delay_n trig v(clk) val=$&half_logic rise=1 td=$&tclk targ v(outn) val=$&half fall=1 td=$&tclk
     else
-      meas tran delay_p trig v(clk) val=$&half rise=1 td=$&tclk targ v(outp) val=$&half fall=1 td=$&tclk
-      meas tran delay_n trig v(clk) val=$&half rise=1 td=$&tclk targ v(outn) val=$&half rise=1 td=$&tclk
+      meas tran delay_p trig v(clk) val=$&half_logic rise=1 td=$&tclk targ v(outp) val=$&half fall=1 td=$&tclk
+      meas tran delay_n trig v(clk) val=$&half_logic rise=1 td=$&tclk targ v(outn) val=$&half rise=1 td=$&tclk
     end
     let held_p = 0
     let held_n = 0
@@ -120,7 +122,7 @@ end
 * ---- Figures -------------------------------------------------------
 let wrong_decisions = $wrong_fast + $wrong_quiet
 echo "resolve_fast_cm600_ns = $fast_high"
-echo "resolve_fast_cm50_ns = $fast_low"
+echo "resolve_fast_cm20_ns = $fast_low"
 echo "resolve_fast_ns = $resolve_fast"
 echo "resolve_quiet_ns = $resolve_quiet"
 print wrong_decisions

@@ -24,7 +24,7 @@ Comparator input-referred noise estimate
 * ---- Supplies ------------------------------------------------------
 vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 {vdd}
+vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 1
 vhalf halfvdd 0 {vdd/2}
 
@@ -38,10 +38,10 @@ ctn  inn 0 3.3p
 vsig inp inp_t dc 0 ac 1
 
 * ---- Clock and mode through kit buffers ----------------------------
-vclk clk_s 0 pulse({hold*vdd} {vdd} 10n 1n 1n 100n 200n)
+vclk clk_s 0 pulse({hold*dvdd} {dvdd} 10n 1n 1n 100n 200n)
 rclk clk_s clk_b 50
 xbclk clk_b 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
-vmode mode_s 0 {qmode*vdd}
+vmode mode_s 0 {qmode*dvdd}
 xbmode mode_s 0 0 dvdd dvdd quiet sky130_fd_sc_hd__buf_2
 
 * ---- Comparator and logic load -------------------------------------
@@ -66,7 +66,7 @@ while case < 4
   let quiet = floor(case/2)
   let vcm = 0.6
   if case % 2 = 1
-    let vcm = 0.05
+    let vcm = 0.02
   end
   alterparam vcm = $&vcm
   alterparam qmode = $&quiet
@@ -122,9 +122,9 @@ end
 let noise_fast_lsb = max($fast_high, $fast_low)*1e-6/$lsb
 let noise_quiet_lsb = max($quiet_high, $quiet_low)*1e-6/$lsb
 echo "noise_fast_cm600_uv = $fast_high"
-echo "noise_fast_cm50_uv = $fast_low"
+echo "noise_fast_cm20_uv = $fast_low"
 echo "noise_quiet_cm600_uv = $quiet_high"
-echo "noise_quiet_cm50_uv = $quiet_low"
+echo "noise_quiet_cm20_uv = $quiet_low"
 echo "tint_fast_ns = $tint_fast"
 echo "tint_quiet_ns = $tint_quiet"
 print noise_fast_lsb noise_quiet_lsb

@@ -10,7 +10,7 @@ Comparator input-referred offset against common mode
 * ---- Supplies ------------------------------------------------------
 vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 {vdd}
+vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 1
 
 * ---- Inputs --------------------------------------------------------
@@ -22,7 +22,7 @@ ctp  inp 0 3.3p
 ctn  inn 0 3.3p
 
 * ---- One fast-mode decision ----------------------------------------
-vclk clk_s 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
+vclk clk_s 0 pulse(0 {dvdd} 5n 1n 1n 30.25n 62.5n)
 rclk clk_s clk_b 50
 xbclk clk_b 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
 vmode mode_s 0 0
@@ -45,7 +45,7 @@ set lsb = 2.34375e-3
 * kept in variables because every transient makes a new plot. A trip
 * point outside +-32 mV reads as the edge of the window.
 set offsets = ( )
-foreach vcm 0.6 0.45 0.3 0.15 0.05
+foreach vcm 0.6 0.45 0.3 0.15 0.02
   alterparam vcm = $vcm
   set low = -32e-3
   set high = 32e-3

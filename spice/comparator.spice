@@ -22,10 +22,13 @@ xminp intp inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.7 nf=8 ad=4.64 as=
 xminn intn inn tail avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.7 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * ---- Cross-coupled latch -------------------------------------------
-* PMOS 2 um^2 against offset, l=0.5 sets the integration swing
+* PMOS 16 um^2 each, because the pair's gain ahead of the latch falls
+* from about 7 at 0.6 V to 4 at 0.02 V common mode, and their mismatch
+* would otherwise move the offset by more than 0.5 LSB (3 sigma) over a
+* conversion. l=0.5 sets the integration swing.
 * NMOS near minimum to keep the latch nodes light
-xmlatpp latp latn intn avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlatnp latn latp intp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlatpp latp latn intn avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmlatnp latn latp intp avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xmlatpn latp latn avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlatnn latn latp avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
