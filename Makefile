@@ -3,15 +3,16 @@
 # ======================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
 COSIM   := build/cosim/sar_cosim.so
 RTL     := rtl/sar_cosim.v rtl/sar_logic.sv
 
-.PHONY: all cosim array convert test pytest signoff clean
+.PHONY: all cosim array layout convert crossings test pytest signoff clean
 
-all: cosim array
+all: cosim array layout
 
 # ----------------------------------------------------------------------
 # Logic for d_cosim
@@ -33,8 +34,17 @@ $(COSIM): $(RTL)
 
 array: spice/cdac_array.spice
 
-spice/cdac_array.spice: spice/cdac_array.py
+spice/cdac_array.spice: spice/cdac_array.py bentar/array.py
 	$(PYTHON) spice/cdac_array.py
+
+# ----------------------------------------------------------------------
+# Drawn array
+# ----------------------------------------------------------------------
+
+# Always drawn afresh: it takes a second, and a planted layout fault
+# patches the script in a copy whose GDS may look newer.
+layout:
+	$(KLAYOUT_PYTHON) layout/cdac_array.py --output build/gds/cdac_array.gds
 
 # ----------------------------------------------------------------------
 # Runs
@@ -42,6 +52,23 @@ spice/cdac_array.spice: spice/cdac_array.py
 
 convert: all
 	$(SIGNOFF) sim signoff/bentar.toml conversion --corner tt
+
+# Each block's shortest bench once at every crossing, outside CI
+CROSSING_BENCHES := switch drivers comparator kickback
+
+crossings: all
+	@mkdir -p build/crossings
+	@grep -v '^#' crossings/cases.txt | while read -r name flags; do \
+	  benches="$(CROSSING_BENCHES)"; \
+	  case $$name in avdd_*) benches="$$benches conversion";; esac; \
+	  for bench in $$benches; do \
+	    echo "$(SIGNOFF) sim crossings/bentar_crossings.toml $$bench $$flags --out build/crossings/$$name.$$bench"; \
+	  done; \
+	done > build/crossings/commands.txt
+	@xargs -P $(JOBS) -I {} sh -c '{} > "$${1##* }.log" 2>&1 || echo "failed: {}"' sh {} < build/crossings/commands.txt
+	@for log in build/crossings/*.log; do \
+	  echo "== $$log"; grep -E '^ *[A-Za-z_]+ *= *[-+0-9.eE]+ *$$|rror' $$log; \
+	done | tee build/crossings/summary.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------
 
 ravdd  avdd_s avdd  1
-vdvdd  dvdd_s 0     {vdd}
+vdvdd  dvdd_s 0     {dvdd}
 rdvdd  dvdd_s dvdd  1
 vvref  vref_s 0     {vref}
 rvref  vref_s vref_l 20
@@ -21,11 +21,11 @@ lvref  vref_l vref  1n
 * Clock, reset, mode
 * ----------------------------------------------------------------------
 
-vclk   clk_s  0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vclk   clk_s  0 pulse(0 {dvdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 rclk   clk_s  clk 50
-vrst   rst_s  0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
+vrst   rst_s  0 pwl(0 0 {t_release} 0 {t_release + 1n} {dvdd})
 rrst   rst_s  rst_n 50
-vmode  mode_s 0 {mode_level*vdd}
+vmode  mode_s 0 {mode_level*dvdd}
 rmode  mode_s mode 50
 
 * ----------------------------------------------------------------------
@@ -56,8 +56,8 @@ xload0 data0 0 0 dvdd dvdd load0 sky130_fd_sc_hd__buf_2
 xloadv valid 0 0 dvdd dvdd loadv sky130_fd_sc_hd__buf_2
 
 * Output code as a voltage, for reading only
-bcode code 0 v = 512*u(v(data9) - vdd/2) + 256*u(v(data8) - vdd/2)
-+              + 128*u(v(data7) - vdd/2) +  64*u(v(data6) - vdd/2)
-+              +  32*u(v(data5) - vdd/2) +  16*u(v(data4) - vdd/2)
-+              +   8*u(v(data3) - vdd/2) +   4*u(v(data2) - vdd/2)
-+              +   2*u(v(data1) - vdd/2) +       u(v(data0) - vdd/2)
+bcode code 0 v = 512*u(v(data9) - dvdd/2) + 256*u(v(data8) - dvdd/2)
++              + 128*u(v(data7) - dvdd/2) +  64*u(v(data6) - dvdd/2)
++              +  32*u(v(data5) - dvdd/2) +  16*u(v(data4) - dvdd/2)
++              +   8*u(v(data3) - dvdd/2) +   4*u(v(data2) - dvdd/2)
++              +   2*u(v(data1) - dvdd/2) +       u(v(data0) - dvdd/2)

@@ -46,14 +46,14 @@ vinn vinn_s 0 pwl(
 * ----------------------------------------------------------------------
 
 * Codes are read when VALID falls, a clock after DATA was updated.
-.meas tran code1 find v(code) when v(valid)={vdd/2} fall=2
-.meas tran code2 find v(code) when v(valid)={vdd/2} fall=3
-.meas tran code3 find v(code) when v(valid)={vdd/2} fall=4
-.meas tran code4 find v(code) when v(valid)={vdd/2} fall=5
-.meas tran code5 find v(code) when v(valid)={vdd/2} fall=6
-.meas tran code6 find v(code) when v(valid)={vdd/2} fall=7
-.meas tran code7 find v(code) when v(valid)={vdd/2} fall=8
-.meas tran code8 find v(code) when v(valid)={vdd/2} fall=9
+.meas tran code1 find v(code) when v(valid)={dvdd/2} fall=2
+.meas tran code2 find v(code) when v(valid)={dvdd/2} fall=3
+.meas tran code3 find v(code) when v(valid)={dvdd/2} fall=4
+.meas tran code4 find v(code) when v(valid)={dvdd/2} fall=5
+.meas tran code5 find v(code) when v(valid)={dvdd/2} fall=6
+.meas tran code6 find v(code) when v(valid)={dvdd/2} fall=7
+.meas tran code7 find v(code) when v(valid)={dvdd/2} fall=8
+.meas tran code8 find v(code) when v(valid)={dvdd/2} fall=9
 
 .meas tran input1 param='vin1'
 .meas tran input2 param='vin2'

@@ -43,9 +43,9 @@ vavdd avdd_s 0 {vdd}
 * too-small time step at a logic event a few conversions in.
 .tran 0.1n {t_first + 4*tconv + 2*tclk} 0 0.5n
 
-.meas tran code1 find v(code) when v(valid)={vdd/2} fall=2
-.meas tran code2 find v(code) when v(valid)={vdd/2} fall=3
-.meas tran code3 find v(code) when v(valid)={vdd/2} fall=4
+.meas tran code1 find v(code) when v(valid)={dvdd/2} fall=2
+.meas tran code2 find v(code) when v(valid)={dvdd/2} fall=3
+.meas tran code3 find v(code) when v(valid)={dvdd/2} fall=4
 
 .meas tran input1 param='vin1'
 .meas tran input2 param='vin2'

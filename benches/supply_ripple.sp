@@ -70,16 +70,16 @@ bavdd avdd_s 0 v = vdd + ripple_peak*v(on)*sin(2*pi*ripple_freq*(time - t_sample
 * too-small time step at a logic event a few conversions in.
 .tran 0.1n {t_first + 11*tconv + 2*tclk} 0 0.5n
 
-.meas tran code_mid     find v(code) when v(valid)={vdd/2} fall=2
-.meas tran ripple1      find v(code) when v(valid)={vdd/2} fall=3
-.meas tran ripple2      find v(code) when v(valid)={vdd/2} fall=4
-.meas tran ripple3      find v(code) when v(valid)={vdd/2} fall=5
-.meas tran ripple4      find v(code) when v(valid)={vdd/2} fall=6
-.meas tran code_high    find v(code) when v(valid)={vdd/2} fall=7
-.meas tran ripple5      find v(code) when v(valid)={vdd/2} fall=8
-.meas tran ripple6      find v(code) when v(valid)={vdd/2} fall=9
-.meas tran ripple7      find v(code) when v(valid)={vdd/2} fall=10
-.meas tran ripple8      find v(code) when v(valid)={vdd/2} fall=11
+.meas tran code_mid     find v(code) when v(valid)={dvdd/2} fall=2
+.meas tran ripple1      find v(code) when v(valid)={dvdd/2} fall=3
+.meas tran ripple2      find v(code) when v(valid)={dvdd/2} fall=4
+.meas tran ripple3      find v(code) when v(valid)={dvdd/2} fall=5
+.meas tran ripple4      find v(code) when v(valid)={dvdd/2} fall=6
+.meas tran code_high    find v(code) when v(valid)={dvdd/2} fall=7
+.meas tran ripple5      find v(code) when v(valid)={dvdd/2} fall=8
+.meas tran ripple6      find v(code) when v(valid)={dvdd/2} fall=9
+.meas tran ripple7      find v(code) when v(valid)={dvdd/2} fall=10
+.meas tran ripple8      find v(code) when v(valid)={dvdd/2} fall=11
 
 .meas tran quiet1 param='code_mid'
 .meas tran quiet2 param='code_mid'

@@ -26,6 +26,7 @@ BOLTZMANN   = 1.380649e-23
 LSB_V       = 2.4 / 2 ** 10
 LIMIT_LSB   = 0.5
 SIGMAS      = 3
+COUPLING_LIMIT_LSB = 0.05   # the drawn array's own bit-weight limit
 MIM_DEVICE  = "sky130_fd_pr__cap_mim_m3_1"
 CAP_CORNERS = ("nom", "low", "high")
 
@@ -334,6 +335,33 @@ def mismatch_lsb(array, unit, sigma):
     inl, dnl = linearity(weights, weights)
     inl_sigma, dnl_sigma = linearity_sigma(array, unit, sigma)
     return worst_linearity(np.abs(inl) + SIGMAS * inl_sigma, np.abs(dnl) + SIGMAS * dnl_sigma)
+
+
+# ----------------------------------------------------------------------
+# Coupling of the drawn routes
+# ----------------------------------------------------------------------
+
+def coupling_error_lsb(array, unit):
+    """Largest departure of a bit's C_k^TB from its share of the total, in units of one unit capacitor.
+
+    The share is the array's mean coupling per unit times the bit's units,
+    so a coupling that grows with the units changes only the gain. Any rest
+    is a weight error of about this many LSB on that bit.
+    """
+    positive("unit capacitance", unit)
+    units = np.asarray(array.units, dtype=float)
+    coupling = np.asarray(array.top_to_bottom, dtype=float)
+    share = coupling.sum() / units.sum() * units
+    return worst(np.abs(coupling - share), "coupling") / unit
+
+
+def check_coupling(array, unit, limit=COUPLING_LIMIT_LSB):
+    """Raise BadInput where some bit's top-to-bottom coupling is not proportional to its units."""
+    error = coupling_error_lsb(array, unit)
+    if error > limit:
+        raise BadInput(f"C_k^TB is not proportional to the units: one bit is {error:.3g} LSB off its share, "
+                       f"over {limit} LSB")
+    return error
 
 
 # ----------------------------------------------------------------------

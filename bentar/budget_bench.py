@@ -245,6 +245,7 @@ def main(arguments):
     mim = budget.read_mim(kit_models, cap_corner, corner_factor)
     drawn = budget.read_array(netlist)
     array = drawn.array
+    coupling = budget.check_coupling(array, budget.unit_capacitance(mim, drawn.width_um, drawn.length_um))
 
     # block simulations
     (directory / ".spiceinit").write_text(SPICEINIT.format(root=Path.cwd()))
@@ -271,6 +272,10 @@ def main(arguments):
         print(f"no unit up to {budget.SWEEP_UM[-1]} um is within {budget.LIMIT_LSB} LSB", file=sys.stderr)
     else:
         print(f"best_side_um = {best.width_um:.6g}")
+    print(f"coupling_error_lsb = {coupling:.6g}")
+    print(f"array_top_to_ground_fF = {drawn.array.top_to_ground * 1e15:.6g}")
+    for bit, farad in enumerate(drawn.array.top_to_bottom):
+        print(f"top_to_b{bit}_fF = {farad * 1e15:.6g}")
     print(f"top_devices_fF = {devices * 1e15:.6g}")
     print(f"sample_switch_ohm = {switches.sampling_ohm:.6g}")
     for bit, ohm in enumerate(switches.driver_ohms):

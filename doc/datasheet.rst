@@ -13,8 +13,8 @@ of two binary-weighted MIM arrays through CMOS transmission gates. The arrays
 switch monotonically, so after each decision one bit capacitor of the higher
 side falls from VREF to ground. A PMOS-input StrongARM latch compares the two
 top plates. Its integration nodes carry a small load in fast mode and a larger
-one in quiet mode, which lowers its noise at a quarter of the clock rate. No
-part of the converter draws static bias current.
+one in quiet mode, which lowers its noise at one eighth of the fast clock
+rate. No part of the converter draws static bias current.
 
 2 Pins
 ======
@@ -84,8 +84,9 @@ conversions before raising it to 16 MHz.
 RST_N is asserted asynchronously and released on the second rising edge of
 CLK after it rises. Reset returns every bottom plate to VREF, closes the
 sampling switches, holds the comparator in reset and clears DATA and VALID.
-The first conversion starts at release, and the first VALID follows 16
-cycles later.
+A conversion in flight when RST_N falls is dropped, and no VALID is given
+for it. The conversion timing restarts at release, so the first conversion
+starts there and the first VALID follows 16 cycles later.
 
 4 Performance
 =============

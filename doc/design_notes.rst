@@ -58,6 +58,47 @@ of its width to keep its time constant and droop on the smaller plate.
 With the smaller switch the sweep at ff_hot reaches 0.4994 LSB at 1.50 um,
 within 0.001 LSB of the limit, so the unit stays at 1.55 um (0.489 LSB).
 
+2.3 Drawing the array
+---------------------
+
+The array was drawn by ``layout/cdac_array.py`` and checked with
+``signoff run signoff/cdac_array.toml`` and ``signoff extract``. The budget
+needs each bit's top-to-bottom coupling C_k^TB to stay in proportion to its
+units, within about 10 aF on a small bit. Per-unit couplings were read from
+a Magic extraction with the same commands as the sign-off, in which every
+unit had a net of its own. The following drawings missed:
+
+1. A met2 sheet on avss over the whole array, with holes for the vias. C^TS
+   was 146.7 fF, and b8 was 85 aF short of its share, because the units at
+   the array's edge saw less of the top plate. The bit-weight error was
+   0.0137 LSB at tt, but the budget gave 0.517 LSB at ff_hot (coupling error
+   0.0186 LSB), and its sweep asked for a 1.65 um unit. The met2 shield now
+   covers only the channels, and the top-plate bars at the edge are wider.
+2. No met4 bars from the edge units toward the dummies. b8 was 734 aF short.
+   The widths of the edge bars (0.50, 0.62 and 0.52 um) were fitted from the
+   per-unit coupling map, about 25 aF per um of bar width per unit.
+3. Narrow avss strips over the bottom-plate tracks only. C^TS fell to 95 fF,
+   but the outer tracks of each channel coupled 12 to 80 aF to the top plate
+   through the strip edges and the open gaps between rows, which left b4
+   62 aF over its share and b3 34 aF under. Each channel now has an avss
+   guard track on both sides of its bit tracks, and the tracks' coupling to
+   the top plate reads 0.0 aF.
+4. The bus below the array. Fringe from the lowest bars reached the bus
+   lines, about 25 aF on b8. An avss met3 plate now covers the bus.
+5. No substrate tap. The extraction then held an ``untied_substrate`` node,
+   which the budget's netlist reader refuses. One tap on each side of the
+   frame ties it to avss.
+6. Wide met2. Once the channels reached 3.45 um, their shield strips were
+   over 3 um wide and failed the wide-metal spacing rules (m2.3ab in the
+   KLayout deck, met2.3a and met2.3b in Magic). The notches round the via
+   islands now clear 0.28 um.
+
+The drawn array passes DRC in both decks and LVS, and its extracted C_k^TB
+is 388.4 to 388.6 aF a unit on every bit. b8 departs most from its share,
+by 11 aF. C^TS is 120.1 fF, counting the 0.39 fF to ``bd``. With the
+extracted array on both sides the budget is 0.4846 LSB at ff_hot
+(``budget``, ff_hot), so the unit stays at 1.55 um.
+
 3 Comparator
 ============
 
@@ -82,10 +123,11 @@ The following failures were met while sizing the comparator:
 --------------------------------------
 
 The offset of one comparator sample changes between D9 (0.6 V common mode)
-and D0 (about 0.05 V). With no redundancy in the array, a change of a few LSB
+and D0 (about 0.02 V). With no redundancy in the array, a change of a few LSB
 leaves missing codes near the affected transitions. The bench
 ``comparator_offset`` finds each sample's offset at 0.6, 0.45, 0.3, 0.15 and
-0.05 V and prints the spread. Three attempts were made:
+0.02 V and prints the spread. Three attempts with the latch PMOS at 4/0.5
+missed, with the floor then at 0.05 V:
 
 1. Pair at L = 0.35 um, bodies on the tail: the spread reached 13 LSB in some
    samples (the edge of the search window). At 0.05 V the pair leaves
@@ -95,12 +137,56 @@ leaves missing codes near the affected transitions. The bench
    tail coupled about 0.2 V onto the latch nodes at turn-on and the spread
    grew again.
 3. Latch PMOS bodies back on AVDD, latch PMOS at L = 0.5 um (L = 1 gave the
-   same noise with less energy but three times the spread): the spread has a
+   same noise with less energy but three times the spread): the spread had a
    mean of 0.28 LSB and a sigma of 0.24 LSB over 30 samples at tt, so mean
-   plus 3 sigma is 1.00 LSB.
+   plus 3 sigma was 1.00 LSB.
 
-The row ``comparator_offset_shift`` (0.5 LSB) stays open with 1.00 LSB. The
-error budget of the unit has no term for this spread.
+The cause is the latch PMOS mismatch. The gain ahead of the latch falls from
+about 6.9 at 0.6 V to 4.4 at 0.05 V, so the latch's share of the offset
+differs between the two ends. Wider latch PMOS were then tried with the floor
+moved down to 0.02 V, each over 30 samples at tt
+(``signoff sim signoff/bentar.toml comparator_offset --corner tt --samples 30``):
+
+=============  ===========  =================  ===================  ===========
+Latch PMOS     Shift, 3σ    Fast noise ff_hot  Resolution ss_cold   Energy tt
+=============  ===========  =================  ===================  ===========
+16/0.5         0.564 LSB    not run            not run              not run
+24/0.5         0.477 LSB    0.0647 LSB         10.85 ns             2.486 pJ
+32/0.5         0.429 LSB    0.0647 LSB         11.17 ns             2.598 pJ
+=============  ===========  =================  ===================  ===========
+
+The 16/0.5 device that met the row with the 0.05 V floor misses it at 0.02 V.
+Each step of width buys less, because about a quarter of the shift follows
+the input pair's own offset. Without mismatch the shift is 0.007 LSB, the
+search step. The latch PMOS are now 32/0.5, which leaves 0.07 LSB of margin
+for 20 % more energy a decision than the first cut (2.157 pJ). The first
+32/0.5 trial had junctions of half their true size, and correcting them moved
+the shift from 0.431 to 0.429 LSB.
+
+3.3 Kickback and the drivers
+----------------------------
+
+When the comparator's tail turns on, it kicks both top plates, and a bottom
+plate held through a weaker device rises further. The first-cut drivers
+pulled up through 420 ohm and down through 190 ohm on b8, and 16.6 kohm
+against 2.0 kohm on the small bits. Every pfet is now widened until the two
+match (191 ohm both ways on b8 at tt, 1.97 and 1.99 kohm on b5 to b0). The
+``kickback`` bench loads the comparator with both arrays and their drivers,
+half the plates high and half low, and makes ±0.1 LSB decisions at 0.6 V and
+0.02 V common mode. The kick measured there is smaller than the first cut's
+review had found (a median of 1.17 LSB), and the drivers' change cuts it by
+about the same factor:
+
+=========================================  =================  ===========
+Array in the kickback deck at tt           First-cut drivers  New drivers
+=========================================  =================  ===========
+Extracted array                            0.036 LSB          0.011 LSB
+First-cut schematic with wire loads        0.126 LSB          0.023 LSB
+=========================================  =================  ===========
+
+Neither set of drivers gives a wrong decision in this bench, so the row
+``kickback_wrong_decisions`` does not tell the two apart. It is kept as a
+guard on the comparator and array together.
 
 4 Sampling switch and drivers
 =============================

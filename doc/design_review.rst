@@ -10,6 +10,8 @@ began. Each finding below was shown by a worked case. The first table holds the
 findings of the first review (DR1 to DR12), which were fixed in the plan before
 any block was drawn. The second holds the cases of a second review of the plan
 (R1 to R4), which reached the project while the first blocks were being built.
+The third holds the review of the first cut's netlists and waveforms, and of
+the plan for the drawn array.
 
 2 First review
 ==============
@@ -31,8 +33,9 @@ design and the bench or run that covers it.
        standard-threshold transmission gate off, so tracking keeps tens of LSB
        of the previous sample.
      - high
-     - Low-threshold devices, and a pfet n-well that follows the input while
-       tracking.
+     - A pfet_01v8_lvt, and an nfet_01v8 in a p-well isolated by deep n-well.
+       Both wells follow the input while tracking, so neither device has body
+       effect.
      - ``switch`` (on-resistance across 0 to 1.2 V, time-constant spread) at
        every corner, ``code_error`` at ss_cold
    * - DR2

@@ -22,13 +22,17 @@ xcore vinp vinn smp cmp_clk quiet
 
 * Bridge delays are set to those of a small flip-flop and its input
 * stage, where the defaults would add a nanosecond to every edge.
-.model logic_input  adc_bridge (in_low = {0.5*vdd} in_high = {0.5*vdd}
+.model logic_input  adc_bridge (in_low = {0.5*dvdd} in_high = {0.5*dvdd}
 +                               rise_delay = 50p fall_delay = 50p)
-.model logic_output dac_bridge (out_low = 0 out_high = {vdd}
+.model logic_output dac_bridge (out_low = 0 out_high = {dvdd}
 +                               t_rise = 150p t_fall = 150p)
 .model logic_core   d_cosim    (simulation = "$ROOT/build/cosim/sar_cosim.so")
 
-ainputs  [clk rst_n mode cmpp cmpn] [clk_d rst_n_d mode_d cmpp_d cmpn_d] logic_input
+* Comparator outputs into kit cells on DVDD
+xbuf_cmpp cmpp dvss dvss dvdd dvdd cmpp_buf sky130_fd_sc_hd__buf_2
+xbuf_cmpn cmpn dvss dvss dvdd dvdd cmpn_buf sky130_fd_sc_hd__buf_2
+
+ainputs  [clk rst_n mode cmpp_buf cmpn_buf] [clk_d rst_n_d mode_d cmpp_d cmpn_d] logic_input
 alogic   [clk_d rst_n_d mode_d cmpp_d cmpn_d]
 +        [smp_d cmp_clk_d quiet_d
 +         dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d

@@ -332,3 +332,44 @@ def test_figures_keep_every_value_of_a_name():
 def test_unreadable_figure_fails():
     with pytest.raises(budget.BadInput):
         budget_bench.required(budget_bench.figures("switch_ohm = nan\n"), "switch_ohm")
+
+
+# ----------------------------------------------------------------------
+# Coupling of the drawn routes
+# ----------------------------------------------------------------------
+
+def coupled_array(couplings):
+    return budget.Array(units=(1, 2, 4, 8), top_to_bottom=couplings, dummy_units=1, top_to_ground=0.0)
+
+
+def test_coupling_in_proportion_to_the_units_is_no_error():
+    array = coupled_array(tuple(0.05e-15 * 2 ** bit for bit in range(4)))
+    assert budget.coupling_error_lsb(array, 5e-15) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_coupling_error_is_the_rest_over_one_unit():
+    # 1.5 fF over 15 units is 0.1 fF a unit, so b0's share is 0.1 fF and
+    # its 0.35 fF is 0.25 fF, or 0.05 of a 5 fF unit, too high.
+    array = coupled_array((0.35e-15, 0.2e-15, 0.4e-15, 0.55e-15))
+    assert budget.coupling_error_lsb(array, 5e-15) == pytest.approx(0.05)
+    assert budget.coupling_error_lsb(array, 2.5e-15) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("couplings, expected", [
+    ((0.6e-15, 0.2e-15, 0.4e-15, 0.8e-15), 7 / 15),   # b0 high by 0.6 - 2/15 fF
+    ((0.0, 0.2e-15, 0.4e-15, 1.4e-15), 5 / 15),       # b3 high by 1.4 - 16/15 fF
+])
+def test_coupling_error_takes_the_worst_bit_at_either_end(couplings, expected):
+    assert budget.coupling_error_lsb(coupled_array(couplings), 1e-15) == pytest.approx(expected)
+
+
+def test_check_coupling_fails_over_the_limit():
+    array = coupled_array((0.35e-15, 0.2e-15, 0.4e-15, 0.55e-15))
+    assert budget.check_coupling(array, 5e-15, limit=0.06) == pytest.approx(0.05)
+    with pytest.raises(budget.BadInput, match="not proportional"):
+        budget.check_coupling(array, 5e-15, limit=0.04)
+
+
+def test_coupling_needs_a_unit():
+    with pytest.raises(budget.BadInput):
+        budget.coupling_error_lsb(coupled_array((0.0, 0.0, 0.0, 0.0)), 0.0)
