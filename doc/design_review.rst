@@ -154,3 +154,83 @@ how it was resolved.
      - Fixed. The ripple bench steps the phase through 0, 45, 90 and 135 degrees
        against the sampling edge, for each input.
      - ``supply_ripple``
+
+4 Review of the first cut
+=========================
+
+The first cut's netlists and waveforms were read at tt, ss_cold and in quiet
+mode, and the plan for the drawn array was recomputed from its figures. The
+table below gives each finding with what was done and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - FC1
+     - When the comparator's tail turns on, a bottom plate held through the
+       weaker driver device rises further, so the kick on the top plates
+       depends on the code.
+     - medium
+     - Fixed. Every driver pulls up as hard as it pulls down (191 ohm both
+       ways on b8 at tt). A bench loads the comparator with both arrays and
+       their drivers and counts wrong decisions at 0.6 V and 0.02 V.
+     - ``kickback`` (row ``kickback_wrong_decisions``, kick printed beside it)
+   * - FC2
+     - Below about 0.75 V the pfet carries no channel charge, so the hold
+       step is flat over part of the range and leaves 0.43 LSB after a line
+       fit at ss_cold.
+     - medium
+     - Still open. The switch bench prints the error, but it is not yet a row
+       of its own, and the switch is not mended for it. The code-error rows
+       hold at every corner.
+     - ``switch`` (printed), open item ``switch_injection``
+   * - FC3
+     - A mismatch of the latch PMOS moves the offset between D9 and D0,
+       because the gain ahead of the latch falls with the common mode.
+     - medium
+     - Fixed. Latch PMOS at 32/0.5, and every comparator bench reaches
+       0.02 V, the lowest common mode of a conversion.
+     - ``comparator_offset`` (row ``comparator_offset_shift``, 30 samples),
+       ``comparator``, ``comparator_noise``
+   * - FC4
+     - In quiet mode at ff, 105 °C and 1.62 V the switch droops 1.53 LSB,
+       from pfet leakage with its gate close to its source in hold.
+     - medium
+     - The quiet conversion at ff_hot now runs at 1.62 V and 1.98 V. The
+       switch's own droop at the crossing stays listed, because no
+       transmission gate tried meets droop and time-constant spread together.
+       The remedy is the bootstrapped switch of later work.
+     - ``quiet`` (row ``quiet_code_error_hot`` at both supplies), open item
+       ``crossings``
+   * - FC5
+     - The switch's well junctions are ideal capacitors, two junction
+       perimeters are off, the comparator outputs drive no kit cell before
+       the bridge, and no bench runs AVDD and DVDD apart.
+     - low
+     - Partly fixed. Each comparator output drives a kit buffer, and the decks
+       read a ``dvdd`` parameter that the crossing runs set apart from AVDD.
+       The well diodes and perimeters are still open.
+     - every whole-converter bench, ``make crossings``, open items
+       ``switch_well_diodes`` and ``crossings``
+   * - PR3
+     - The first cut's unit leaves about 10 aF of margin on a small bit, and
+       the switch's time-constant row uses a fixed 3.3 pF.
+     - high
+     - The array is drawn with guarded met1 tracks under avss met2, and the
+       budget refuses an array whose C_k^TB is not in proportion to its
+       units. The extracted C_k^TB is 388.4 to 388.6 aF a unit, and the
+       budget keeps the 1.55 um unit. The time-constant row still uses
+       3.3 pF.
+     - ``budget`` (row ``sizing_budget``), ``bit_weights`` (row
+       ``bit_weight_error``), open item ``switch_tau_plate``
+   * - PR4
+     - The quiet-mode clock has no lower bound, though droop grows with the
+       hold time.
+     - medium
+     - Still open.
+     - open item ``quiet_clock_bound``
