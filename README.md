@@ -29,7 +29,10 @@ and Verilator.
 The unit capacitor is sized by `bentar/budget.py`, which finds the smallest
 unit for which 3σ sampled thermal noise (every sampling and bottom-plate
 switch through its divider), 3σ comparator noise and the worst INL or DNL
-from capacitor mismatch and parasitics stay within 0.5 LSB.
+from capacitor mismatch and parasitics stay within 0.5 LSB. One side's array
+is drawn common-centroid with a ring of dummies by `layout/cdac_array.py`,
+and both sides of every whole-converter bench simulate the array extracted
+from that layout. The budget reads its parasitics from the same extraction.
 
 ## Results
 
@@ -81,8 +84,9 @@ The table below lists the faults planted in a copy of the project by
 | Fault | Patch | Row that must fail |
 |---|---|---|
 | switch nfet drawn as 4 um fingers | `tests/faults/switch_narrow_fingers.patch` | switch_droop_quiet |
+| one unit of b3 placed as b2 in the array script | `tests/faults/array_unit_on_wrong_bit.patch` | LVS of `signoff/cdac_array.toml` |
 
-The faults of the model, the layout and the logic come with those parts.
+The faults of the model and the logic come with those parts.
 
 ## CPU time
 
@@ -109,6 +113,8 @@ then repeats every row without the fault before it plants it.
 |---|---|
 | `make` | builds the co-simulated logic (`build/cosim/sar_cosim.so`) and the array netlist |
 | `make convert` | runs the fast-mode conversion at the typical corner and prints the eight codes |
+| `make layout` | draws the array (`build/gds/cdac_array.gds`) with `$PYTHON_EXE`, which has the klayout module |
+| `make crossings` | runs each block's shortest bench at the crossing cases of `crossings/cases.txt`, outside CI |
 | `make test` | the CI run: pytest, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what the build needs and calls `make test`.
@@ -116,7 +122,8 @@ then repeats every row without the fault before it plants it.
 ## Required tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Python 3
-with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+with NumPy and pytest, Magic, netgen and KLayout (with its Python module in
+`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 sign-off command installed on the build machine. `signoff run` judges every
 row of `signoff/bentar.toml` at every corner, and its last line is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -128,6 +135,8 @@ prints.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the analog core and the converter top |
+| `layout/` | the array's layout script and its plot |
+| `crossings/` | the crossing corners and cases, outside CI |
 | `rtl/` | conversion logic and its d_cosim wrapper |
 | `benches/` | ngspice testbenches |
 | `bentar/` | Python: unit-capacitor budget, bench figures |
