@@ -93,44 +93,52 @@ starts there and the first VALID follows 16 cycles later.
 
 The table below gives the performance at the three sign-off corners: tt
 (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, high RC) and ff_hot (1.98 V, 105 °C,
-low RC). Every figure is from a simulation of the schematic netlists, every
-block as transistors, with the array's wire loads estimated, because the
-array is not drawn yet. The run column names the bench of
-``signoff/bentar.toml`` that produced the figure.
+low RC). Every figure is from the CI run of ``signoff run
+signoff/bentar.toml``, and the run column names its bench. The converter
+figures simulate every block as transistors with the array extracted from its
+drawn layout on both sides and the logic co-simulated. The comparator figures
+come from its own benches on its schematic.
 
-==============================================  ===========  =========  =============  ====================
-Parameter                                       Condition    Value      Limit          Run
-==============================================  ===========  =========  =============  ====================
-Code error after offset and gain removal        fast, worst  0.74 LSB   1 LSB          ``conversion``
-Code error after offset and gain removal        quiet, tt    0.60 LSB   1 LSB          ``quiet``
-Offset, 3 sigma of 30 samples                   fast, tt     5.0 LSB    12 LSB         ``offset``
-Code shift under 20 mV, 10 MHz on AVDD          worst        0 LSB      1 LSB          ``supply_ripple``
-Analog and reference power                      fast, tt     25.0 µW    50 µW          ``conversion``
-Analog and reference power                      quiet, tt    4.43 µW    8 µW           ``quiet``
-Unit-capacitor budget                           ff_hot       0.489 LSB  0.5 LSB        ``budget``
-Comparator noise, .noise estimate               fast, worst  0.064 LSB  0.067 LSB      ``comparator_noise``
-Comparator noise, .noise estimate               quiet, worst 0.049 LSB  0.3 LSB        ``comparator_noise``
-Comparator offset change, D9 to D0, 3 sigma     tt           1.00 LSB   0.5 LSB (open) ``comparator_offset``
-==============================================  ===========  =========  =============  ====================
+==============================================  =============  ==========  =========  ======================
+Parameter                                       Condition      Value       Limit      Run
+==============================================  =============  ==========  =========  ======================
+Code error after offset and gain removal        fast, ff_hot   0.80 LSB    1 LSB      ``conversion``
+Code error after offset and gain removal        quiet, tt      0.31 LSB    1 LSB      ``quiet``
+Code error after offset and gain removal        quiet, ff_hot  0.94 LSB    1 LSB      ``quiet``
+                                                at 1.62 V
+Offset, 3 sigma of 30 samples                   fast, tt       4.57 LSB    12 LSB     ``offset``
+Code shift under 20 mV, 10 MHz on AVDD          worst          0 LSB       1 LSB      ``supply_ripple``
+Analog and reference power                      fast, tt       30.8 µW     50 µW      ``conversion``
+Analog and reference power                      quiet, tt      5.15 µW     8 µW       ``quiet``
+Unit-capacitor budget, extracted parasitics     ff_hot         0.485 LSB   0.5 LSB    ``budget``
+Comparator noise, .noise estimate               fast, ff_hot   0.0647 LSB  0.067 LSB  ``comparator_noise``
+Comparator noise, .noise estimate               quiet, ff_hot  0.050 LSB   0.3 LSB    ``comparator_noise``
+Comparator offset change, D9 to D0, 3 sigma     tt             0.429 LSB   0.5 LSB    ``comparator_offset``
+Largest bit-weight error of the drawn array     ff_hot         0.0021 LSB  0.05 LSB   ``bit_weights``
+==============================================  =============  ==========  =========  ======================
 
 SNDR, INL and DNL come from the real-number model, which is not built yet.
-The area is not known until the array and the blocks are drawn.
+The drawn capacitor array covers 7322 µm² (about 128 by 57 µm, one side,
+from the sign-off's ``cdac_array.area_um2``). The other blocks are not drawn
+yet, so the area of the whole IP is not known.
 
 5 Unit capacitor
 ================
 
 The unit is a 1.55 µm square of ``sky130_fd_pr__cap_mim_m3_1``, 5.8 fF at tt
-and 4.6 fF at ff_hot. It is the smallest drawable square for which 3 sigma
-sampled thermal noise, 3 sigma comparator noise and the worst INL or DNL
-from mismatch and parasitics stay within 0.5 LSB at ff_hot, the worst corner,
+and 4.6 fF at ff_hot. It is one drawable step above the smallest square for
+which 3 sigma sampled thermal noise, 3 sigma comparator noise and the worst
+INL or DNL from mismatch and parasitics stay within 0.5 LSB at ff_hot, the
+worst corner (1.50 µm at 0.4994 LSB in the first cut's sweep),
 following section II of Minimum Unit Capacitance Calculation for
 Binary-Weighted Capacitor Arrays. The table below gives the terms at the
-chosen unit (``budget``).
+chosen unit (``budget`` in the CI run, with the extracted array's
+parasitics).
 
 ========  =========  ==========  =========  =========
 Corner    Thermal    Comparator  Mismatch   Total
 ========  =========  ==========  =========  =========
-tt        0.109 LSB  0.140 LSB   0.132 LSB  0.381 LSB
-ss_cold   0.086 LSB  0.090 LSB   0.125 LSB  0.301 LSB
-ff_hot    0.137 LSB  0.212 LSB   0.140 LSB  0.489 LSB
+tt        0.106 LSB  0.142 LSB   0.128 LSB  0.376 LSB
+ss_cold   0.084 LSB  0.090 LSB   0.122 LSB  0.297 LSB
+ff_hot    0.133 LSB  0.217 LSB   0.135 LSB  0.485 LSB
 ========  =========  ==========  =========  =========

@@ -36,45 +36,51 @@ from that layout. The budget reads its parasitics from the same extraction.
 
 ## Results
 
-The table below gives every row of `signoff/bentar.toml` with its worst
-figure over the corners that the row names. Each figure comes from the
-bench named in the Run column, run by `signoff sim signoff/bentar.toml BENCH`
-at the corners given, on the schematic netlists (every block as transistors,
-the array with estimated wire loads) with the logic co-simulated. The CI run
-of `signoff run signoff/bentar.toml` repeats every one of them.
+The table below gives every row of `signoff/bentar.toml` and
+`signoff/cdac_array.toml` with its worst figure over the corners that the row
+names. Every figure comes from the CI run of `.ci/run` on a fresh clone
+(`signoff run signoff/bentar.toml` and `signoff run signoff/cdac_array.toml`),
+and the Run column names the bench. In the Source column, "extracted array"
+means every block as transistors from its schematic, with the array
+extracted from its drawn layout on both sides and the logic co-simulated.
+"Schematic" means a block bench that does not include the array.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| code_error | ≤ 1 LSB | 0.74 LSB | ff_hot (tt 0.42, ss_cold 0.55) | schematic | `conversion` |
-| code_error_tt | ≤ 1 LSB | 0.42 LSB | tt | schematic | `conversion` |
-| quiet_code_error | ≤ 1 LSB | 0.60 LSB | tt | schematic | `quiet` |
-| quiet_code_error_hot | ≤ 1 LSB | 0.80 LSB | ff_hot | schematic | `quiet` |
-| offset | ±12 LSB, 3σ | 5.0 LSB | tt, 30 samples | schematic | `offset` |
-| supply_ripple | ≤ 1 LSB | 0 LSB | every corner, four phases | schematic | `supply_ripple` |
-| sizing_budget | ≤ 0.5 LSB | 0.489 LSB | ff_hot (tt 0.381, ss_cold 0.301) | model, estimated parasitics | `budget` |
-| power_fast | ≤ 50 µW | 25.0 µW | tt | schematic | `conversion` |
-| power_quiet | ≤ 8 µW | 4.43 µW | tt | schematic | `quiet` |
-| comparator_noise_quiet (stretch) | ≤ 0.3 LSB | 0.049 LSB rms | ff_hot | schematic, .noise estimate | `comparator_noise` |
-| comparator_noise_fast | ≤ 0.067 LSB | 0.064 LSB rms | ff_hot | schematic, .noise estimate | `comparator_noise` |
-| comparator_resolve_fast | ≤ 15 ns | 10.2 ns | ss_cold | schematic | `comparator` |
-| comparator_resolve_quiet | ≤ 200 ns | 17.4 ns | ss_cold | schematic | `comparator` |
+| code_error | ≤ 1 LSB | 0.80 LSB | ff_hot (tt 0.31, ss_cold 0.69) | extracted array | `conversion` |
+| code_error_tt | ≤ 1 LSB | 0.31 LSB | tt | extracted array | `conversion` |
+| quiet_code_error | ≤ 1 LSB | 0.31 LSB | tt | extracted array | `quiet` |
+| quiet_code_error_hot | ≤ 1 LSB | 0.94 LSB | ff_hot at 1.62 V (0.80 at 1.98 V) | extracted array | `quiet` |
+| offset | ±12 LSB, 3σ | 4.57 LSB | tt, 30 samples | extracted array | `offset` |
+| supply_ripple | ≤ 1 LSB | 0 LSB | every corner, four phases | extracted array | `supply_ripple` |
+| sizing_budget | ≤ 0.5 LSB | 0.485 LSB | ff_hot (tt 0.376, ss_cold 0.297) | model, extracted parasitics | `budget` |
+| power_fast | ≤ 50 µW | 30.8 µW | tt | extracted array | `conversion` |
+| power_quiet | ≤ 8 µW | 5.15 µW | tt | extracted array | `quiet` |
+| comparator_noise_quiet (stretch) | ≤ 0.3 LSB | 0.050 LSB rms | ff_hot | schematic, .noise estimate | `comparator_noise` |
+| comparator_noise_fast | ≤ 0.067 LSB | 0.0647 LSB rms | ff_hot | schematic, .noise estimate | `comparator_noise` |
+| comparator_resolve_fast | ≤ 15 ns | 11.2 ns | ss_cold | schematic | `comparator` |
+| comparator_resolve_quiet | ≤ 200 ns | 18.4 ns | ss_cold | schematic | `comparator` |
 | comparator_wrong_decisions | 0 | 0 | every corner | schematic | `comparator` |
-| comparator_offset_shift | ≤ 0.5 LSB, 3σ | **1.00 LSB, not met** | tt, 30 samples | schematic | `comparator_offset` |
+| comparator_offset_shift | ≤ 0.5 LSB, 3σ | 0.429 LSB | tt, 30 samples | schematic | `comparator_offset` |
+| kickback_wrong_decisions | 0 | 0 (kick 0.041 LSB at ff_hot) | every corner | extracted array | `kickback` |
 | switch_tau_spread | ≤ 1 ns | 0.82 ns | ss_cold | schematic | `switch` |
-| switch_droop_fast | ≤ 0.25 LSB | 0.027 LSB | ff_hot | schematic | `switch` |
-| switch_droop_quiet | ≤ 0.25 LSB | 0.22 LSB | ff_hot | schematic | `switch` |
-| drivers_settle | ≤ 25 ns | 5.9 ns | ss_cold | schematic | `drivers` |
+| switch_droop_fast | ≤ 0.25 LSB | 0.026 LSB | ff_hot | schematic | `switch` |
+| switch_droop_quiet | ≤ 0.25 LSB | 0.20 LSB | ff_hot | schematic | `switch` |
+| drivers_settle | ≤ 25 ns | 4.7 ns | ss_cold | extracted array | `drivers` |
+| cdac_array DRC, LVS, extraction | clean, match | clean, match | | drawn array | `signoff run signoff/cdac_array.toml` |
+| bit_weight_error | ≤ 0.05 LSB | 0.0021 LSB | ff_hot | extracted array | `bit_weights` |
 | sndr, model_agreement, model_dnl (stretch) | | not built | | model | |
 | logic_bench, logic_reset, flow_* | | not built | | logic | |
 
 Every row that is not met, and every part of the specification not built
-yet, stands in `signoff/pending` with its reason. The code-error and ripple
-rows are met on the schematic array. The specification asks for them on the
-array extracted from its layout, which is not drawn yet.
+yet, stands in `signoff/pending` with its reason. The switch's injection
+error left after a line fit (0.50 LSB at ss_cold, printed by `switch`) is
+not a row yet and is listed there. The drawn array covers 7322 µm²
+(`cdac_array.area_um2`, about 128 by 57 µm).
 
 The unit capacitor is a 1.55 µm square of `sky130_fd_pr__cap_mim_m3_1`
-(5.8 fF at tt, 4.6 fF at ff_hot), the smallest drawable step within the
-budget at ff_hot, the worst corner.
+(5.8 fF at tt, 4.6 fF at ff_hot), one drawable step above the smallest
+square within the budget at ff_hot, the worst corner.
 
 ## Planted faults
 
@@ -90,22 +96,17 @@ The faults of the model and the logic come with those parts.
 
 ## CPU time
 
-The table below gives the time of each bench, one ngspice thread each, read
-from the logs of the `signoff sim` runs above and of the CI run.
+Every ngspice run uses one thread. The whole CI run (`.ci/run` on a fresh
+clone with an empty HOME, both configurations and both planted faults) is
+given below, from `/usr/bin/time -v` around it on this 8-core machine. The
+time of each bench was not measured apart in this run.
 
-| Bench | Each run | Runs in CI | Total |
+| Run | Wall time | CPU time (user) | Verdicts |
 |---|---|---|---|
-| `conversion`, nine fast conversions | 2.9 to 3.2 min | 3 corners | 10 min |
-| `quiet`, nine quiet conversions, 2 ns step cap | 3.8 to 4.2 min | 2 corners | 8 min |
-| `supply_ripple`, eleven fast conversions | 3.8 to 3.9 min | 3 corners | 12 min |
-| `offset`, four fast conversions | 1.7 min | 30 samples | 50 min |
-| `comparator_offset`, five binary searches | 0.3 min | 30 samples | 10 min |
-| `switch`, `drivers`, `comparator`, `comparator_noise`, `budget` | under 0.5 min | 3 corners | 2 min |
+| `.ci/run` at commit 5a8372f | 584 s (9 min 44 s) | 4157 s (69 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 
-The whole CI run (`.ci/run` on a fresh clone, planted fault included) took
-770 s of wall time on 8 cores and ended with SIGNOFF OPEN. Run alone with
-`--only faults`, the fault check takes about 21 minutes at `-j 4`, because it
-then repeats every row without the fault before it plants it.
+The CPU time stays under 180 CPU-minutes, so a 2-core machine finishes the
+run within CI's 120 minutes.
 
 ## Use
 
