@@ -21,7 +21,7 @@ def netlist(side):
         "* " + "=" * 70,
         "* Written by spice/cdac_array.py; edit the script, not this file.",
         f"* Unit: sky130_fd_pr__cap_mim_m3_1 square of {side:g} um, top plate on capm,",
-        "* the smallest drawable step that the budget accepts at ff_hot.",
+        "* one drawable step above the smallest that the budget accepts at ff_hot.",
         "* No wire loads: the drawn array's extraction carries them.",
         "",
         ".subckt cdac_array top " + " ".join(f"b{bit}" for bit in reversed(range(BITS))) + " bd avss",

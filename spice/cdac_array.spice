@@ -3,7 +3,7 @@
 * ======================================================================
 * Written by spice/cdac_array.py; edit the script, not this file.
 * Unit: sky130_fd_pr__cap_mim_m3_1 square of 1.55 um, top plate on capm,
-* the smallest drawable step that the budget accepts at ff_hot.
+* one drawable step above the smallest that the budget accepts at ff_hot.
 * No wire loads: the drawn array's extraction carries them.
 
 .subckt cdac_array top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd avss
