@@ -67,7 +67,7 @@ crossings: all
 	done > build/crossings/commands.txt
 	@xargs -P $(JOBS) -I {} sh -c '{} > "$${1##* }.log" 2>&1 || echo "failed: {}"' sh {} < build/crossings/commands.txt
 	@for log in build/crossings/*.log; do \
-	  echo "== $$log"; grep -E '^ *[A-Za-z_]+ *= *[-+0-9.eE]+ *$$|rror' $$log; \
+	  echo "== $$log"; grep -E '^(switch|drivers|comparator|kickback|conversion) |rror' $$log; \
 	done | tee build/crossings/summary.txt
 
 pytest:

@@ -7,19 +7,20 @@ bottom-plate drivers: array settling and on-resistance
 
 vavdd avdd_src 0 {vdd}
 ravdd avdd_src avdd 1
-vdvdd dvdd_src 0 {vdd}
+vdvdd dvdd_src 0 {dvdd}
 rdvdd dvdd_src dvdd 1
 vvref vref_src 0 {vref}
 rvref vref_src vref_r 20
 lvref vref_r vref 1n
-vhalf half 0 {vdd/2}
+vhalf half 0 {dvdd/2}
 
 * ---- controls ---------------------------------------------------------
 
+* hold to 20 ns (the sampling switch charges its bootstrap capacitor),
 * track 0.9 V until 100 ns, then b8 falls at 150 ns and b0 at 300 ns
-vsmp smp_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-vd8  d8_src  0 pwl(0 0 150n 0 151n {vdd})
-vd0  d0_src  0 pwl(0 0 300n 0 301n {vdd})
+vsmp smp_src 0 pwl(0 0 20n 0 21n {dvdd} 100n {dvdd} 101n 0)
+vd8  d8_src  0 pwl(0 0 150n 0 151n {dvdd})
+vd0  d0_src  0 pwl(0 0 300n 0 301n {dvdd})
 rsmp smp_src smp_a 50
 rd8  d8_src  d8_a  50
 rd0  d0_src  d0_a  50
@@ -58,7 +59,7 @@ xdrvi dz dz dz dz dz dz dz dz dz c8 c7 c6 c5 c4 c3 c2 c1 c0 vref 0 cdac_drivers
 vvrefr vrefr_src 0 {vref}
 rvrefr vrefr_src vrefr_r 20
 lvrefr vrefr_r vrefr 1n
-vhigh high 0 {vdd}
+vhigh high 0 {dvdd}
 xbh high 0 0 dvdd dvdd dh sky130_fd_sc_hd__buf_2
 xbl 0    0 0 dvdd dvdd dl sky130_fd_sc_hd__buf_2
 xdrvn dh dh dh dh dh dh dh dh dh n8 n7 n6 n5 n4 n3 n2 n1 n0 vrefr 0 cdac_drivers

@@ -7,7 +7,7 @@ sampling switch: on-resistance, tracking, injection, aperture and hold droop
 
 vavdd avdd_src 0 {vdd}
 ravdd avdd_src avdd 1
-vdvdd dvdd_src 0 {vdd}
+vdvdd dvdd_src 0 {dvdd}
 rdvdd dvdd_src dvdd 1
 vvref vref_src 0 {vref}
 rvref vref_src vref_r 20
@@ -17,15 +17,16 @@ lvref vref_r vref 1n
 * do not disturb the injection figures.
 vavdda avdda_src 0 {vdd}
 ravdda avdda_src avdda 1
-vdvdda dvdda_src 0 {vdd}
+vdvdda dvdda_src 0 {dvdd}
 rdvdda dvdda_src dvdda 1
 
 * ---- sampling clock ---------------------------------------------------
 
-* track to 100 ns, hold, track from 200 ns for 400 ns, hold from 600 ns
-vsmp smp_src 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 600n {vdd} 601n 0)
+* hold to 20 ns, so that the bootstrap capacitors charge, track to
+* 100 ns, hold, track from 200 ns for 400 ns, hold from 600 ns
+vsmp smp_src 0 pwl(0 0 20n 0 21n {dvdd} 100n {dvdd} 101n 0 200n 0 201n {dvdd} 600n {dvdd} 601n 0)
 rsmp smp_src smp_a 50
-vhalf half 0 {vdd/2}
+vhalf half 0 {dvdd/2}
 
 * ---- step, injection and droop ----------------------------------------
 
@@ -116,47 +117,47 @@ xarr6r tr6 vref vref vref vref vref vref vref vref vref vref 0 cdac_array
 
 * ---- on-resistance ----------------------------------------------------
 
-* 5 uA drawn through the closed switch, swept over the input range
-vhigh high 0 {vdd}
-xbuf4 high 0 0 dvdd dvdd smp4 sky130_fd_sc_hd__buf_2
-vin4 in4_src 0 0
+* 5 uA drawn through the tracking switch while its input ramps from 0 V
+* at 250 ns to 1.2 V at 550 ns. The plate has no array, so it follows
+* the input within picoseconds and the drop is the switch's alone. The
+* bootstrap capacitor has charged in the holds before.
+xbuf4 smp_a 0 0 dvdd dvdd smp4 sky130_fd_sc_hd__buf_2
+vin4 in4_src 0 pwl(0 0 250n 0 550n 1.2)
 rin4 in4_src in4 1k
 xsw4 in4 top4 smp4 avdd 0 sample_switch
-iron top4 0 5u
+iron top4 0 pwl(0 0 220n 0 230n 5u 560n 5u 570n 0)
+
+* ---- plate capacitance ------------------------------------------------
+
+* One plate as a conversion sees it: the array with its bottom plates at
+* VREF, the held switch and one comparator input in reset. A 0.6 V source
+* with a 1 V AC part reads its capacitance at the corner under test.
+vplate plate_src 0 dc 0.6 ac 1
+rplate plate_src plate 1
+vplaten platen 0 0.6
+xbuf5 0 0 0 dvdd dvdd smp5 sky130_fd_sc_hd__buf_2
+xsw5 in5 plate smp5 avdd 0 sample_switch
+vin5 in5_src 0 0.6
+rin5 in5_src in5 1k
+xarr5 plate vref vref vref vref vref vref vref vref vref vref 0 cdac_array
+xcmp5 plate platen 0 0 cmpp5 cmpn5 avdd 0 comparator
 
 .control
-save v(half) v(smp1) v(in4) v(top4) v(top1) v(top2) v(top3)
+save v(half) v(smp1) v(in4) v(top4) v(top1) v(top2) v(top3) i(vplate)
 + v(tf1) v(tf2) v(tf3) v(tf4) v(tf5) v(tf6) v(tr1) v(tr2) v(tr3) v(tr4) v(tr5) v(tr6)
 let lsb = 2.34375e-3
-let csample = 3.3e-12
 let slope = 1e6
 
-* ---- on-resistance against input --------------------------------------
+* ---- plate capacitance ------------------------------------------------
 
-* The time constant is the switch's own resistance times 3.3 pF (array,
-* its wiring, the switch and the comparator input at tt), without
-* the 1 kOhm source.
-dc vin4 0 1.2 0.025
-let ron = (v(in4) - v(top4)) / 5e-6
-let tau_ns = ron * csample * 1e9
-let tau_max_ns = vecmax(tau_ns)
-let tau_spread_ns = vecmax(tau_ns) - vecmin(tau_ns)
-let ron_0v0 = ron[0]
-let ron_0v3 = ron[12]
-let ron_0v6 = ron[24]
-let ron_0v9 = ron[36]
-let ron_1v2 = ron[48]
-echo "tau_max_ns = $&tau_max_ns"
-echo "tau_spread_ns = $&tau_spread_ns"
-echo "ron_0v0 = $&ron_0v0"
-echo "ron_0v3 = $&ron_0v3"
-echo "ron_0v6 = $&ron_0v6"
-echo "ron_0v9 = $&ron_0v9"
-echo "ron_1v2 = $&ron_1v2"
+ac lin 1 1meg 1meg
+let cplate = abs(imag(i(vplate))) / (2 * pi * 1e6)
+let cplate_pf = cplate * 1e12
+echo "cplate_pf = $&cplate_pf"
 
 * ---- tracking ---------------------------------------------------------
 
-tran 0.1n 5720n 0 2n
+tran 0.1n 10720n 0 2n
 
 * One side's error is doubled, as the other side errs the opposite way,
 * and given in differential LSB.
@@ -166,6 +167,34 @@ meas tran top1_settled find v(top1) at=$&t_settled
 meas tran top2_settled find v(top2) at=$&t_settled
 let track_error_lsb = 2 * max(abs(top1_settled - 1.2), abs(top2_settled)) / lsb
 echo "track_error_lsb = $&track_error_lsb"
+
+* ---- on-resistance against input --------------------------------------
+
+* at 0, 0.1, ... 1.2 V; the time constant is the switch's resistance
+* times the plate capacitance of this corner, without the 1 kOhm source
+let ron = vector(13)
+let k = 0
+while k < 13
+  let t_k = 250n + k * 25n
+  meas tran in_k find v(in4) at=$&t_k
+  meas tran top_k find v(top4) at=$&t_k
+  let ron[k] = (in_k - top_k) / 5e-6
+  let k = k + 1
+end
+let tau_max_ns = vecmax(ron) * ac1.cplate_pf * 1e-3
+let tau_spread_ns = (vecmax(ron) - vecmin(ron)) * ac1.cplate_pf * 1e-3
+let ron_0v0 = ron[0]
+let ron_0v3 = ron[3]
+let ron_0v6 = ron[6]
+let ron_0v9 = ron[9]
+let ron_1v2 = ron[12]
+echo "tau_max_ns = $&tau_max_ns"
+echo "tau_spread_ns = $&tau_spread_ns"
+echo "ron_0v0 = $&ron_0v0"
+echo "ron_0v3 = $&ron_0v3"
+echo "ron_0v6 = $&ron_0v6"
+echo "ron_0v9 = $&ron_0v9"
+echo "ron_1v2 = $&ron_1v2"
 
 * ---- injection and droop ----------------------------------------------
 
@@ -179,13 +208,16 @@ echo "inject_0v0_mv = $&inject_0v0_mv"
 echo "inject_0v6_mv = $&inject_0v6_mv"
 echo "inject_1v2_mv = $&inject_1v2_mv"
 
-* Droop windows start once the input has moved to the other extreme.
+* Droop windows start once the input has moved to the other extreme:
+* ten fast-mode decisions at 16 MHz (625 ns), and ten quiet-mode
+* decisions at 1 MHz (10 us), the lowest quiet-mode clock that the
+* datasheet allows.
 meas tran top1_start find v(top1) at=700n
 meas tran top2_start find v(top2) at=700n
 meas tran top1_fast find v(top1) at=1325n
 meas tran top2_fast find v(top2) at=1325n
-meas tran top1_quiet find v(top1) at=5700n
-meas tran top2_quiet find v(top2) at=5700n
+meas tran top1_quiet find v(top1) at=10700n
+meas tran top2_quiet find v(top2) at=10700n
 let hold_feedthrough_lsb = 2 * max(abs(top1_start - top1_held), abs(top2_start - top2_held)) / lsb
 let droop_fast_lsb = 2 * max(abs(top1_fast - top1_start), abs(top2_fast - top2_start)) / lsb
 let droop_quiet_lsb = 2 * max(abs(top1_quiet - top1_start), abs(top2_quiet - top2_start)) / lsb

@@ -115,12 +115,16 @@ def preamble(title, header, netlist):
 # ----------------------------------------------------------------------
 
 def sampling_switch_ohm(directory, header, netlist):
-    """Largest on-resistance of the tracking switch across the input range."""
+    """Largest on-resistance of the tracking switch across the input range.
+
+    The switch holds for its first 10 ns, so that its bootstrap capacitor
+    charges, and then tracks."""
     lines = [preamble("sampling switch on-resistance", header, netlist),
              "vsupply supply 0 {vdd}",
-             "rsupply supply avdd 1"]
+             "rsupply supply avdd 1",
+             "vsample sample 0 pwl(0 0 10n 0 11n {vdd})"]
     for index, level in enumerate(LEVELS_V):
-        lines += [f"xswitch{index} in{index} out{index} avdd avdd 0 sample_switch",
+        lines += [f"xswitch{index} in{index} out{index} sample avdd 0 sample_switch",
                   f"vin{index} in{index} 0 {level + PROBE_V / 2:g}",
                   f"vout{index} out{index} 0 {level - PROBE_V / 2:g}"]
     lines += [".control", "tran 0.1n 50n"]

@@ -9,7 +9,10 @@ Bentar datasheet
 
 Bentar converts a differential input of up to ±1.2 V around a 0.6 V common
 mode into a 10-bit offset-binary code. The input is sampled on the top plates
-of two binary-weighted MIM arrays through CMOS transmission gates. The arrays
+of two binary-weighted MIM arrays through bootstrapped nfet switches, whose
+gate is held one supply above the input while tracking, so that their
+resistance and the charge that they release at the hold edge do not depend on
+the input. The arrays
 switch monotonically, so after each decision one bit capacitor of the higher
 side falls from VREF to ground. A PMOS-input StrongARM latch compares the two
 top plates. Its integration nodes carry a small load in fast mode and a larger
@@ -31,7 +34,7 @@ AVDD       supply     analog supply, 1.62 to 1.98 V
 AVSS       supply     analog ground
 DVDD       supply     logic supply, 1.62 to 1.98 V
 DVSS       supply     logic ground
-CLK        in         conversion clock, 16 MHz (fast) or 2 MHz (quiet)
+CLK        in         conversion clock, 16 MHz (fast) or 1 to 2 MHz (quiet)
 RST_N      in         reset, active low, asserted asynchronously
 MODE       in         0 selects fast mode, 1 selects quiet mode
 DATA[9:0]  out        last conversion result, offset binary
@@ -62,19 +65,23 @@ inside ±1.2 V. At tt the gain is about 1.06 codes per nominal LSB
 3.2 Modes
 ---------
 
-The two modes are given in the table below.
+The two modes are given in the table below, quiet mode at both ends of its
+clock range.
 
-=====  ====  ======  ========  ==========  ========================
-Mode   MODE  CLK     Rate      Track time  Half-cycle per decision
-=====  ====  ======  ========  ==========  ========================
-fast   0     16 MHz  1 MS/s    375 ns      31.25 ns
-quiet  1     2 MHz   125 kS/s  3 us        250 ns
-=====  ====  ======  ========  ==========  ========================
+=====  ====  ======  =========  ==========  ========================
+Mode   MODE  CLK     Rate       Track time  Half-cycle per decision
+=====  ====  ======  =========  ==========  ========================
+fast   0     16 MHz  1 MS/s     375 ns      31.25 ns
+quiet  1     2 MHz   125 kS/s   3 us        250 ns
+quiet  1     1 MHz   62.5 kS/s  6 us        500 ns
+=====  ====  ======  =========  ==========  ========================
 
 MODE passes through two flip-flops and is taken at cycle 0, so it changes
 the comparator load only between conversions. Quiet mode must run with CLK
-at 2 MHz or below, because the quiet load is not specified at a 31.25 ns
-half-cycle. To enter quiet mode, lower CLK to 2 MHz first and then raise
+from 1 MHz to 2 MHz. Above 2 MHz the quiet load is not specified at the
+shorter half-cycle. Below 1 MHz the held top plates droop by more than
+0.25 LSB over the ten decisions at ff_hot, where leakage is highest (0.17 LSB
+at 1 MHz, ``switch``, ff_hot). To enter quiet mode, lower CLK to 2 MHz first and then raise
 MODE. To leave it, lower MODE and keep CLK at 2 MHz for two more
 conversions before raising it to 16 MHz.
 
@@ -82,8 +89,11 @@ conversions before raising it to 16 MHz.
 ---------
 
 RST_N is asserted asynchronously and released on the second rising edge of
-CLK after it rises. Reset returns every bottom plate to VREF, closes the
-sampling switches, holds the comparator in reset and clears DATA and VALID.
+CLK after it rises. Reset returns every bottom plate to VREF, opens the
+sampling switches, so that their bootstrap capacitors charge, holds the
+comparator in reset and clears DATA and VALID. The switches track from the
+release. Hold RST_N low for at least two clock cycles after power-up, so
+that the first conversion samples with charged bootstrap capacitors.
 A conversion in flight when RST_N falls is dropped, and no VALID is given
 for it. The conversion timing restarts at release, so the first conversion
 starts there and the first VALID follows 16 cycles later.
@@ -129,7 +139,7 @@ The unit is a 1.55 µm square of ``sky130_fd_pr__cap_mim_m3_1``, 5.8 fF at tt
 and 4.6 fF at ff_hot. It is one drawable step above the smallest square for
 which 3 sigma sampled thermal noise, 3 sigma comparator noise and the worst
 INL or DNL from mismatch and parasitics stay within 0.5 LSB at ff_hot, the
-worst corner (1.50 µm at 0.4994 LSB in the first cut's sweep),
+worst corner (1.50 µm at 0.492 LSB in the sweep below),
 following section II of Minimum Unit Capacitance Calculation for
 Binary-Weighted Capacitor Arrays. The table below gives the terms at the
 chosen unit (``budget`` in the CI run, with the extracted array's
@@ -142,3 +152,24 @@ tt        0.106 LSB  0.142 LSB   0.128 LSB  0.376 LSB
 ss_cold   0.084 LSB  0.090 LSB   0.122 LSB  0.297 LSB
 ff_hot    0.133 LSB  0.217 LSB   0.135 LSB  0.485 LSB
 ========  =========  ==========  =========  =========
+
+The budget bench also sweeps the unit's side at each corner, with every
+other term as simulated. The table below gives part of that sweep at ff_hot
+(``signoff sim signoff/bentar.toml budget --corner ff_hot``, its
+``sweep.csv``, with the extracted array's parasitics and the bootstrapped
+switch). The unit's value is the one at ff_hot.
+
+=========  =========  =========  ==========  =========  =========
+Side       Unit       Thermal    Comparator  Mismatch   Total
+=========  =========  =========  ==========  =========  =========
+1.00 µm    1.98 fF   0.194 LSB  0.240 LSB   0.191 LSB  0.625 LSB
+1.20 µm    2.80 fF   0.166 LSB  0.228 LSB   0.167 LSB  0.560 LSB
+1.40 µm    3.77 fF   0.145 LSB  0.220 LSB   0.147 LSB  0.512 LSB
+1.45 µm    4.03 fF   0.141 LSB  0.219 LSB   0.143 LSB  0.502 LSB
+1.50 µm    4.30 fF   0.136 LSB  0.217 LSB   0.139 LSB  0.492 LSB
+1.55 µm    4.58 fF   0.133 LSB  0.216 LSB   0.135 LSB  0.483 LSB
+1.60 µm    4.88 fF   0.129 LSB  0.215 LSB   0.131 LSB  0.474 LSB
+1.80 µm    6.12 fF   0.116 LSB  0.211 LSB   0.118 LSB  0.445 LSB
+2.00 µm    7.52 fF   0.105 LSB  0.208 LSB   0.107 LSB  0.420 LSB
+2.20 µm    9.05 fF   0.096 LSB  0.206 LSB   0.098 LSB  0.400 LSB
+=========  =========  =========  ==========  =========  =========

@@ -191,7 +191,11 @@ guard on the comparator and array together.
 4 Sampling switch and drivers
 =============================
 
-The following failures were met while sizing the switch:
+4.1 The first cut's transmission gate
+-------------------------------------
+
+The following failures were met while sizing the first cut's switch, a
+transmission gate with wells that followed the input:
 
 - With 5 um nfet fingers (nf = 6) the kit's model leaks about 20 times more
   per um at ff_hot than with fingers of 7 um or more, which gave 2.5 LSB of
@@ -213,4 +217,121 @@ At ff, 105 C and 1.62 V the pfet's gate is only 0.39 V above its source in
 hold, and the quiet-mode droop is 1.53 LSB (``switch`` at ff_hot with vdd at
 1.62 V), against 0.25 LSB. A longer pfet (L = 0.5 um) reached 0.44 LSB with
 the earlier, larger switch but raised the injection error to 1.2 LSB at
-ss_cold, so it was not taken. This crossing is on the list of open items.
+ss_cold, so it was not taken.
+
+4.2 Injection and the bootstrapped switch
+-----------------------------------------
+
+The transmission gate's hold step changed slope where its pfet stopped
+conducting (about 0.75 V at ss_cold), so 0.50 LSB of it was left after a line
+fit at ss_cold (``switch`` in the first cut's CI run), against 0.25 LSB. No
+transmission gate tried met that, quiet-mode droop at ff, 105 C, 1.62 V and
+the time-constant spread together, because on-current and leakage scale
+together. The switch is now one standard nfet whose gate a charged 400 fF
+capacitor holds one supply above the input while tracking, in a p-well that
+follows the input, so that its gate-source and body-source voltages do not
+depend on the input. The following failures were met on the way:
+
+1. The kit's well diodes in the switch. Every transient stopped with
+   "Timestep too small" at the first hold edge of a 1.2 V input. Leaving out
+   either the p-well or the deep n-well diode cleared it. The kit library
+   that the sign-off loads gives these diodes ``rs = 900e-12`` over an area
+   given in um2, so a series resistance near 1e-11 ohm. The switch keeps
+   fixed capacitors sized from the diodes, the ``well_diodes`` bench holds
+   them to the kit diodes' span over their bias range (row
+   ``switch_well_caps``, at tt), and the diodes themselves stay on the list
+   of open items with a ``tool:`` reason.
+2. A DC analysis cannot hold a bootstrapped gate. The switch bench's DC sweep
+   gave 48 to 504 ohm, because no hold had charged the capacitor. The bench
+   and the budget's resistance deck now hold first and read the resistance
+   in a transient.
+3. The pfet that joins the capacitor to the gate stayed on at the hold edge,
+   so the gate's pull-down emptied the capacitor through it, and the
+   capacitor's bottom plate dragged the input 0.4 V down while the sampling
+   device was still on. The charging pfet, gated by the gate alone, also
+   emptied the capacitor into AVDD as soon as the gate fell. Now a pfet puts
+   the first pfet's gate onto the capacitor's top as soon as the gate falls,
+   the first pfet is 1 um against an 8 um pull-down, the charging path has a
+   second pfet that waits for the delayed phase, and the device that puts
+   the input on the bottom plate has a low threshold, so it lets go of the
+   input after the sampling device.
+4. Minimum inverters in the phase chain moved the bottom plate and the
+   p-well 50 ps after the gate's pull-down started, while the gate took
+   100 ps to fall. The two later inverters are now 1 um long, about 0.3 ns
+   each.
+5. Leakage into the input while tracking at ff_hot: the 0.15 um pull-downs
+   of the bottom plate and the p-well and the pull-up of the first pfet's
+   gate gave 0.135 LSB of tracking error through the 1 kOhm source. They are
+   now 0.5 um long (0.026 LSB).
+6. A 16 um sampling device (two 8 um fingers) drooped 0.27 LSB over a 10 us
+   quiet-mode hold at ff_hot. One 8 um finger droops 0.17 LSB, at 110 to
+   130 ohm.
+
+The switch bench with the final switch, the extracted array and one
+comparator input on the plate
+(``signoff sim signoff/bentar.toml switch --corner CORNER``):
+
+==========================  ==========  ==========  ==========  =========
+Figure                      tt          ss_cold     ff_hot      Limit
+==========================  ==========  ==========  ==========  =========
+Plate capacitance           3.32 pF     4.04 pF     2.70 pF
+Resistance, 0 to 1.2 V      108-111 Ω   108-113 Ω   123-129 Ω
+Time-constant spread        0.012 ns    0.021 ns    0.017 ns    1 ns
+Injection after line fit    0.0091 LSB  0.0042 LSB  0.0029 LSB  0.25 LSB
+Droop, fast (625 ns)        0.0001 LSB  0.0000 LSB  0.011 LSB   0.25 LSB
+Droop, quiet (10 us)        0.0034 LSB  0.0026 LSB  0.166 LSB   0.25 LSB
+Tracking error              0.0017 LSB  0.0017 LSB  0.026 LSB
+Sampling delay spread       0.014 ns    0.017 ns    0.010 ns
+==========================  ==========  ==========  ==========  =========
+
+The quiet-mode droop grows with the hold, 0.084 LSB over 5 us and 0.33 LSB
+over 20 us at ff_hot (earlier runs of the same bench), so the datasheet
+allows the quiet-mode clock down to 1 MHz, and ``switch_droop_quiet`` holds
+for ten decisions at that clock (10 us). The time constant is now the
+switch's resistance times the plate capacitance that the bench measures at
+the corner, not a fixed 3.3 pF.
+
+5 Crossings
+===========
+
+Each block's shortest bench was run once at the crossings, with the
+commands that ``make crossings`` writes to ``build/crossings/commands.txt``,
+for example ``signoff sim crossings/bentar_crossings.toml switch --corner
+ss_cold --at temp=105 --out build/crossings/ss_hot.switch``. The cases are in
+``crossings/cases.txt``: ss at 105 C (ss_hot), ff at 1.62 V (ff_low_supply),
+ff at -40 C and 1.62 V (ff_cold_low_supply), ss transistors with low
+passives (ss_passives_low), ff transistors with high passives
+(ff_passives_high), and AVDD at 1.62 V with DVDD at 1.98 V
+(avdd_low_dvdd_high) and the reverse (avdd_high_dvdd_low). The crossing
+configuration simulates the array's schematic, not its extraction. The
+comparator and kickback runs were made before the switch was replaced (they
+do not contain it); the switch, drivers and conversion runs with the final
+switch.
+
+The first drivers runs stopped, because the drivers deck still read ``vdd``
+for its logic supply where the crossing corners set ``dvdd``. The deck now
+reads ``dvdd``.
+
+===================  ==========  ==========  ==========  =========  =========  ========
+Case                 Injection   Droop       Droop       Settle     Resolve    Kick
+                     (LSB)       fast (LSB)  quiet (LSB) (ns)       fast (ns)  (LSB)
+===================  ==========  ==========  ==========  =========  =========  ========
+ss_hot               0.0031      0.0085      0.146       3.84       8.98       0.044
+ff_low_supply        0.0105      0.0119      0.189       2.33       4.98       0.067
+ff_cold_low_supply   0.0111      0.0000      0.0043      1.99       5.06       0.059
+ss_passives_low      0.0063      0.0000      0.0043      2.66       9.50       0.012
+ff_passives_high     0.0033      0.0077      0.120       2.78       3.94       0.128
+avdd_low_dvdd_high   0.0090      0.0009      0.0034      3.13       11.13      0.014
+avdd_high_dvdd_low   0.0104      0.0119      0.189       2.33       3.48       0.104
+Limit                0.25        0.25        0.25        25         15
+===================  ==========  ==========  ==========  =========  =========  ========
+
+Every case gave no wrong decision in the comparator and kickback benches,
+a time-constant spread under 0.031 ns and a tracking error under 0.03 LSB.
+The quiet-mode droop at ff, 105 C and 1.62 V, 1.53 LSB with the first cut's
+transmission gate, is 0.189 LSB with the bootstrapped switch.
+The split-supply cases also ran the fast conversion of the eight inputs,
+with the conversion logic that holds the switches in reset: 0.21 LSB of code
+error and 23.3 uW with AVDD at 1.62 V and DVDD at 1.98 V (ss_cold), and
+0.60 LSB and 73.8 uW with AVDD at 1.98 V and DVDD at 1.62 V (ff_hot), against
+1 LSB. No block stopped working and no row missed at any crossing.

@@ -33,9 +33,11 @@ design and the bench or run that covers it.
        standard-threshold transmission gate off, so tracking keeps tens of LSB
        of the previous sample.
      - high
-     - A pfet_01v8_lvt, and an nfet_01v8 in a p-well isolated by deep n-well.
-       Both wells follow the input while tracking, so neither device has body
-       effect.
+     - First a pfet_01v8_lvt beside the nfet; now a bootstrapped nfet_01v8
+       alone, in a p-well isolated by deep n-well that follows the input
+       while tracking. Its gate is one supply above the input and it has no
+       body effect, so it conducts alike over the whole range (108 to 113 ohm
+       at ss_cold).
      - ``switch`` (on-resistance across 0 to 1.2 V, time-constant spread) at
        every corner, ``code_error`` at ss_cold
    * - DR2
@@ -185,10 +187,12 @@ table below gives each finding with what was done and what covers it.
        step is flat over part of the range and leaves 0.43 LSB after a line
        fit at ss_cold.
      - medium
-     - Still open. The switch bench prints the error, but it is not yet a row
-       of its own, and the switch is not mended for it. The code-error rows
-       hold at every corner.
-     - ``switch`` (printed), open item ``switch_injection``
+     - Fixed. The switch is now a bootstrapped nfet in a p-well that follows
+       the input, so its channel charge does not depend on the input. The
+       error after a line fit is 0.0042 LSB at ss_cold and at most 0.011 LSB
+       at every corner and crossing.
+     - ``switch`` (row ``switch_injection``, every corner), ``conversion``
+       (row ``code_error``)
    * - FC3
      - A mismatch of the latch PMOS moves the offset between D9 and D0,
        because the gain ahead of the latch falls with the common mode.
@@ -201,22 +205,25 @@ table below gives each finding with what was done and what covers it.
      - In quiet mode at ff, 105 °C and 1.62 V the switch droops 1.53 LSB,
        from pfet leakage with its gate close to its source in hold.
      - medium
-     - The quiet conversion at ff_hot now runs at 1.62 V and 1.98 V. The
-       switch's own droop at the crossing stays listed, because no
-       transmission gate tried meets droop and time-constant spread together.
-       The remedy is the bootstrapped switch of later work.
-     - ``quiet`` (row ``quiet_code_error_hot`` at both supplies), open item
-       ``crossings``
+     - Fixed. The quiet conversion at ff_hot runs at 1.62 V and 1.98 V, and
+       the bootstrapped switch, which has no pfet, droops 0.19 LSB over a
+       10 us hold at ff, 105 °C and 1.62 V (1.53 LSB before, over 5 us).
+     - ``quiet`` (row ``quiet_code_error_hot`` at both supplies), ``switch``
+       at the crossings (design notes, section 5)
    * - FC5
      - The switch's well junctions are ideal capacitors, two junction
        perimeters are off, the comparator outputs drive no kit cell before
        the bridge, and no bench runs AVDD and DVDD apart.
      - low
-     - Partly fixed. Each comparator output drives a kit buffer, and the decks
-       read a ``dvdd`` parameter that the crossing runs set apart from AVDD.
-       The well diodes and perimeters are still open.
-     - every whole-converter bench, ``make crossings``, open items
-       ``switch_well_diodes`` and ``crossings``
+     - Partly fixed. Each comparator output drives a kit buffer, the decks
+       read a ``dvdd`` parameter that the crossing runs set apart from AVDD,
+       and every junction of the new switch follows one rule for area and
+       perimeter. The kit's well diodes stop the transient in the kit
+       library that the sign-off loads (series resistance near 1e-11 ohm),
+       so the switch keeps fixed capacitors, held to the diodes' span by a
+       bench of their own.
+     - every whole-converter bench, ``make crossings``, ``well_diodes`` (row
+       ``switch_well_caps``), open item ``switch_well_diodes``
    * - PR3
      - The first cut's unit leaves about 10 aF of margin on a small bit, and
        the switch's time-constant row uses a fixed 3.3 pF.
@@ -224,13 +231,15 @@ table below gives each finding with what was done and what covers it.
      - The array is drawn with guarded met1 tracks under avss met2, and the
        budget refuses an array whose C_k^TB is not in proportion to its
        units. The extracted C_k^TB is 388.4 to 388.6 aF a unit, and the
-       budget keeps the 1.55 um unit. The time-constant row still uses
-       3.3 pF.
+       budget keeps the 1.55 um unit. The switch bench measures the plate
+       capacitance at the corner (4.04 pF at ss_cold) and multiplies the
+       switch's resistance by it.
      - ``budget`` (row ``sizing_budget``), ``bit_weights`` (row
-       ``bit_weight_error``), open item ``switch_tau_plate``
+       ``bit_weight_error``), ``switch`` (row ``switch_tau_spread``)
    * - PR4
      - The quiet-mode clock has no lower bound, though droop grows with the
        hold time.
      - medium
-     - Still open.
-     - open item ``quiet_clock_bound``
+     - Fixed. The datasheet allows quiet mode from 1 MHz to 2 MHz, and the
+       quiet droop row holds for ten decisions at 1 MHz (10 us).
+     - ``switch`` (row ``switch_droop_quiet``)

@@ -48,6 +48,7 @@ module sar_logic (
   // ----------------------------------------------------------------
 
   logic [3:0] cycle;
+  logic       tracking;
   logic       deciding;
   logic [9:0] decisions;
   logic [3:0] bit_index;
@@ -59,7 +60,7 @@ module sar_logic (
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
       cycle     <= '0;
-      smp       <= 1'b1;
+      tracking  <= 1'b1;
       deciding  <= 1'b0;
       quiet     <= 1'b0;
       decisions <= '0;
@@ -72,7 +73,7 @@ module sar_logic (
       valid <= 1'b0;
 
       if (cycle == LAST_TRACK_CYCLE) begin
-        smp      <= 1'b0;
+        tracking <= 1'b0;
         deciding <= 1'b1;
       end
 
@@ -87,13 +88,23 @@ module sar_logic (
       if (cycle == LAST_CYCLE) begin
         data     <= {decisions[9:1], decision};
         valid    <= 1'b1;
-        smp      <= 1'b1;
+        tracking <= 1'b1;
         deciding <= 1'b0;
         quiet    <= mode_sync[1];
         dp       <= '0;
         dn       <= '0;
       end
     end
+
+  // ----------------------------------------------------------------
+  // Sampling switches
+  // ----------------------------------------------------------------
+
+  // The switches hold while reset is asserted, so that their bootstrap
+  // capacitors charge before the first conversion, and track from the
+  // release, which starts cycle 0. reset leaves a flip-flop, so the gate
+  // cannot glitch.
+  assign smp = tracking & !reset;
 
   // ----------------------------------------------------------------
   // Comparator clock

@@ -4,11 +4,12 @@ Bentar is a 10-bit differential SAR ADC hard IP for the SKY130 process. It
 digitises a differential input of up to ±1.2 V around a 0.6 V common mode,
 set by a 1.2 V reference that also supplies the array's drivers. A mode pin
 selects fast mode (1 MS/s from a 16 MHz clock) or quiet mode (125 kS/s from
-2 MHz, with a larger comparator load for lower noise). The supply range is
+2 MHz, or down to 62.5 kS/s from 1 MHz, with a larger comparator load for
+lower noise). The supply range is
 1.62 to 1.98 V over -40 to 105 °C.
 
 Each input is sampled on the top plates of a binary-weighted MIM array
-through a CMOS transmission gate. The arrays then switch monotonically, one
+through a bootstrapped nfet switch. The arrays then switch monotonically, one
 bit capacitor of the higher side falling from VREF to ground after each
 decision. A PMOS-input StrongARM latch compares the two top plates. The
 conversion logic is SystemVerilog, co-simulated in ngspice through d_cosim
