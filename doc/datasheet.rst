@@ -81,7 +81,7 @@ the comparator load only between conversions. Quiet mode must run with CLK
 from 1 MHz to 2 MHz. Above 2 MHz the quiet load is not specified at the
 shorter half-cycle. Below 1 MHz the held top plates droop by more than
 0.25 LSB over the ten decisions at ff_hot, where leakage is highest (0.17 LSB
-at 1 MHz, ``switch``, ff_hot). To enter quiet mode, lower CLK to 2 MHz first and then raise
+at 1 MHz, ``switch`` at ff_hot in the CI run). To enter quiet mode, lower CLK to 2 MHz first and then raise
 MODE. To leave it, lower MODE and keep CLK at 2 MHz for two more
 conversions before raising it to 16 MHz.
 
@@ -112,15 +112,18 @@ come from its own benches on its schematic.
 ==============================================  =============  ==========  =========  ======================
 Parameter                                       Condition      Value       Limit      Run
 ==============================================  =============  ==========  =========  ======================
-Code error after offset and gain removal        fast, ff_hot   0.80 LSB    1 LSB      ``conversion``
-Code error after offset and gain removal        quiet, tt      0.31 LSB    1 LSB      ``quiet``
-Code error after offset and gain removal        quiet, ff_hot  0.94 LSB    1 LSB      ``quiet``
-                                                at 1.62 V
-Offset, 3 sigma of 30 samples                   fast, tt       4.57 LSB    12 LSB     ``offset``
+Code error after offset and gain removal        fast, tt       0.54 LSB    1 LSB      ``conversion``
+Code error after offset and gain removal        fast, ff_hot   0.42 LSB    1 LSB      ``conversion``
+Code error after offset and gain removal        quiet, tt      0.54 LSB    1 LSB      ``quiet``
+Code error after offset and gain removal        quiet, ff_hot  0.44 LSB    1 LSB      ``quiet``
+                                                at 1.98 V
+Offset, 3 sigma of 30 samples                   fast, tt       4.22 LSB    12 LSB     ``offset``
 Code shift under 20 mV, 10 MHz on AVDD          worst          0 LSB       1 LSB      ``supply_ripple``
-Analog and reference power                      fast, tt       30.8 µW     50 µW      ``conversion``
-Analog and reference power                      quiet, tt      5.15 µW     8 µW       ``quiet``
-Unit-capacitor budget, extracted parasitics     ff_hot         0.485 LSB   0.5 LSB    ``budget``
+Analog and reference power                      fast, tt       31.2 µW     50 µW      ``conversion``
+Analog and reference power                      quiet, tt      5.20 µW     8 µW       ``quiet``
+Unit-capacitor budget, extracted parasitics     ff_hot         0.483 LSB   0.5 LSB    ``budget``
+Switch injection left after a line fit          tt             0.0091 LSB  0.25 LSB   ``switch``
+Held-plate droop, ten decisions at 1 MHz        quiet, ff_hot  0.17 LSB    0.25 LSB   ``switch``
 Comparator noise, .noise estimate               fast, ff_hot   0.0647 LSB  0.067 LSB  ``comparator_noise``
 Comparator noise, .noise estimate               quiet, ff_hot  0.050 LSB   0.3 LSB    ``comparator_noise``
 Comparator offset change, D9 to D0, 3 sigma     tt             0.429 LSB   0.5 LSB    ``comparator_offset``
@@ -148,16 +151,15 @@ parasitics).
 ========  =========  ==========  =========  =========
 Corner    Thermal    Comparator  Mismatch   Total
 ========  =========  ==========  =========  =========
-tt        0.106 LSB  0.142 LSB   0.128 LSB  0.376 LSB
-ss_cold   0.084 LSB  0.090 LSB   0.122 LSB  0.297 LSB
-ff_hot    0.133 LSB  0.217 LSB   0.135 LSB  0.485 LSB
+tt        0.106 LSB  0.141 LSB   0.128 LSB  0.375 LSB
+ss_cold   0.084 LSB  0.090 LSB   0.122 LSB  0.296 LSB
+ff_hot    0.132 LSB  0.216 LSB   0.135 LSB  0.483 LSB
 ========  =========  ==========  =========  =========
 
 The budget bench also sweeps the unit's side at each corner, with every
 other term as simulated. The table below gives part of that sweep at ff_hot
-(``signoff sim signoff/bentar.toml budget --corner ff_hot``, its
-``sweep.csv``, with the extracted array's parasitics and the bootstrapped
-switch). The unit's value is the one at ff_hot.
+(the ``budget`` bench's ``sweep.csv`` in the CI run, with the extracted
+array's parasitics and the bootstrapped switch). The unit's value is the one at ff_hot.
 
 =========  =========  =========  ==========  =========  =========
 Side       Unit       Thermal    Comparator  Mismatch   Total

@@ -268,24 +268,24 @@ depend on the input. The following failures were met on the way:
    130 ohm.
 
 The switch bench with the final switch, the extracted array and one
-comparator input on the plate
-(``signoff sim signoff/bentar.toml switch --corner CORNER``):
+comparator input on the plate (``switch`` in the CI run at commit 297913a):
 
 ==========================  ==========  ==========  ==========  =========
 Figure                      tt          ss_cold     ff_hot      Limit
 ==========================  ==========  ==========  ==========  =========
 Plate capacitance           3.32 pF     4.04 pF     2.70 pF
 Resistance, 0 to 1.2 V      108-111 Ω   108-113 Ω   123-129 Ω
-Time-constant spread        0.012 ns    0.021 ns    0.017 ns    1 ns
-Injection after line fit    0.0091 LSB  0.0042 LSB  0.0029 LSB  0.25 LSB
-Droop, fast (625 ns)        0.0001 LSB  0.0000 LSB  0.011 LSB   0.25 LSB
+Time-constant spread        0.012 ns    0.021 ns    0.016 ns    1 ns
+Injection after line fit    0.0091 LSB  0.0042 LSB  0.0016 LSB  0.25 LSB
+Droop, fast (625 ns)        0.0001 LSB  0.0000 LSB  0.010 LSB   0.25 LSB
 Droop, quiet (10 us)        0.0034 LSB  0.0026 LSB  0.166 LSB   0.25 LSB
 Tracking error              0.0017 LSB  0.0017 LSB  0.026 LSB
-Sampling delay spread       0.014 ns    0.017 ns    0.010 ns
+Sampling delay spread       0.014 ns    0.017 ns    0.0096 ns
 ==========================  ==========  ==========  ==========  =========
 
 The quiet-mode droop grows with the hold, 0.084 LSB over 5 us and 0.33 LSB
-over 20 us at ff_hot (earlier runs of the same bench), so the datasheet
+over 20 us at ff_hot (single runs of the same bench with other windows,
+``signoff sim signoff/bentar.toml switch --corner ff_hot``), so the datasheet
 allows the quiet-mode clock down to 1 MHz, and ``switch_droop_quiet`` holds
 for ten decisions at that clock (10 us). The time constant is now the
 switch's resistance times the plate capacitance that the bench measures at

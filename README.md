@@ -48,15 +48,15 @@ extracted from its drawn layout on both sides and the logic co-simulated.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| code_error | ≤ 1 LSB | 0.80 LSB | ff_hot (tt 0.31, ss_cold 0.69) | extracted array | `conversion` |
-| code_error_tt | ≤ 1 LSB | 0.31 LSB | tt | extracted array | `conversion` |
-| quiet_code_error | ≤ 1 LSB | 0.31 LSB | tt | extracted array | `quiet` |
-| quiet_code_error_hot | ≤ 1 LSB | 0.94 LSB | ff_hot at 1.62 V (0.80 at 1.98 V) | extracted array | `quiet` |
-| offset | ±12 LSB, 3σ | 4.57 LSB | tt, 30 samples | extracted array | `offset` |
+| code_error | ≤ 1 LSB | 0.54 LSB | tt (ss_cold 0.50, ff_hot 0.42) | extracted array | `conversion` |
+| code_error_tt | ≤ 1 LSB | 0.54 LSB | tt | extracted array | `conversion` |
+| quiet_code_error | ≤ 1 LSB | 0.54 LSB | tt | extracted array | `quiet` |
+| quiet_code_error_hot | ≤ 1 LSB | 0.44 LSB | ff_hot at 1.98 V (0.37 at 1.62 V) | extracted array | `quiet` |
+| offset | ±12 LSB, 3σ | 4.22 LSB | tt, 30 samples | extracted array | `offset` |
 | supply_ripple | ≤ 1 LSB | 0 LSB | every corner, four phases | extracted array | `supply_ripple` |
-| sizing_budget | ≤ 0.5 LSB | 0.485 LSB | ff_hot (tt 0.376, ss_cold 0.297) | model, extracted parasitics | `budget` |
-| power_fast | ≤ 50 µW | 30.8 µW | tt | extracted array | `conversion` |
-| power_quiet | ≤ 8 µW | 5.15 µW | tt | extracted array | `quiet` |
+| sizing_budget | ≤ 0.5 LSB | 0.483 LSB | ff_hot (tt 0.375, ss_cold 0.296) | model, extracted parasitics | `budget` |
+| power_fast | ≤ 50 µW | 31.2 µW | tt | extracted array | `conversion` |
+| power_quiet | ≤ 8 µW | 5.20 µW | tt | extracted array | `quiet` |
 | comparator_noise_quiet (stretch) | ≤ 0.3 LSB | 0.050 LSB rms | ff_hot | schematic, .noise estimate | `comparator_noise` |
 | comparator_noise_fast | ≤ 0.067 LSB | 0.0647 LSB rms | ff_hot | schematic, .noise estimate | `comparator_noise` |
 | comparator_resolve_fast | ≤ 15 ns | 11.2 ns | ss_cold | schematic | `comparator` |
@@ -64,9 +64,11 @@ extracted from its drawn layout on both sides and the logic co-simulated.
 | comparator_wrong_decisions | 0 | 0 | every corner | schematic | `comparator` |
 | comparator_offset_shift | ≤ 0.5 LSB, 3σ | 0.429 LSB | tt, 30 samples | schematic | `comparator_offset` |
 | kickback_wrong_decisions | 0 | 0 (kick 0.041 LSB at ff_hot) | every corner | extracted array | `kickback` |
-| switch_tau_spread | ≤ 1 ns | 0.82 ns | ss_cold | schematic | `switch` |
-| switch_droop_fast | ≤ 0.25 LSB | 0.026 LSB | ff_hot | schematic | `switch` |
-| switch_droop_quiet | ≤ 0.25 LSB | 0.20 LSB | ff_hot | schematic | `switch` |
+| switch_tau_spread | ≤ 1 ns | 0.021 ns (on 4.04 pF) | ss_cold | extracted array | `switch` |
+| switch_injection | ≤ 0.25 LSB | 0.0091 LSB | tt (ss_cold 0.0042, ff_hot 0.0016) | extracted array | `switch` |
+| switch_well_caps | 0 | 0 | tt | kit diode models | `well_diodes` |
+| switch_droop_fast | ≤ 0.25 LSB | 0.010 LSB | ff_hot | extracted array | `switch` |
+| switch_droop_quiet | ≤ 0.25 LSB | 0.17 LSB (10 us hold, 1 MHz clock) | ff_hot | extracted array | `switch` |
 | drivers_settle | ≤ 25 ns | 4.7 ns | ss_cold | extracted array | `drivers` |
 | cdac_array DRC, LVS, extraction | clean, match | clean, match | | drawn array | `signoff run signoff/cdac_array.toml` |
 | bit_weight_error | ≤ 0.05 LSB | 0.0021 LSB | ff_hot | extracted array | `bit_weights` |
@@ -74,9 +76,13 @@ extracted from its drawn layout on both sides and the logic co-simulated.
 | logic_bench, logic_reset, flow_* | | not built | | logic | |
 
 Every row that is not met, and every part of the specification not built
-yet, stands in `signoff/pending` with its reason. The switch's injection
-error left after a line fit (0.50 LSB at ss_cold, printed by `switch`) is
-not a row yet and is listed there. The drawn array covers 7322 µm²
+yet, stands in `signoff/pending` with its reason. The switch's well
+junctions are fixed capacitors, because the kit library that `signoff` loads
+cannot simulate the kit's well diodes in a transient; that item is listed
+there with a `tool:` reason, and the `well_diodes` bench holds the
+capacitors to the diodes' span. Each block's shortest bench was also run at
+the crossing corners outside CI (`make crossings`), and every row held there
+(design notes, section 5). The drawn array covers 7322 µm²
 (`cdac_array.area_um2`, about 128 by 57 µm).
 
 The unit capacitor is a 1.55 µm square of `sky130_fd_pr__cap_mim_m3_1`
@@ -105,9 +111,14 @@ time of each bench was not measured apart in this run.
 | Run | Wall time | CPU time (user) | Verdicts |
 |---|---|---|---|
 | `.ci/run` at commit 5a8372f | 584 s (9 min 44 s) | 4157 s (69 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
+| `.ci/run` at commit 297913a | 959 s (15 min 59 s) | 6893 s (115 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 
 The CPU time stays under 180 CPU-minutes, so a 2-core machine finishes the
-run within CI's 120 minutes.
+run within CI's 120 minutes. The time of each bench was not measured
+apart, so the share of the rise that each change caused is not known. The
+changes between the two runs are the switch bench's longer quiet-mode hold
+(10 us, with sixteen extracted arrays in the deck), the bootstrapped switch
+in every bench that holds a switch, and the well_diodes bench.
 
 ## Use
 
