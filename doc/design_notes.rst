@@ -283,6 +283,18 @@ Tracking error              0.0017 LSB  0.0017 LSB  0.026 LSB
 Sampling delay spread       0.014 ns    0.017 ns    0.0096 ns
 ==========================  ==========  ==========  ==========  =========
 
+The voltages across the bootstrap's devices were read from a deck of the
+switch alone on 3 pF, with the kit's tt models at 1.98 V and 27 C, inputs
+stepping between 0 and 1.2 V, and every edge after the first 150 ns. The
+boosted nodes stay within the supply of their neighbours in steady state,
+but the track edge that follows a hold of 1.2 V with 0 V at the input puts
+up to 2.32 V from z to smp (gate of xmz3), 2.31 V from nc to smpd (gate of
+xmc2b), 2.21 V from g to y and 2.10 V from g to z for 0.05 to 0.5 ns. The
+plate's charge lifts the input node there, the capacitor's plates follow it,
+and the long inverter's output smpd undershoots to -0.3 V. This is above
+the 1.98 V of the supply range and stays on the list of open items
+(``switch_device_voltages``). It was not read at the other corners.
+
 The quiet-mode droop grows with the hold, 0.084 LSB over 5 us and 0.33 LSB
 over 20 us at ff_hot (single runs of the same bench with other windows,
 ``signoff sim signoff/bentar.toml switch --corner ff_hot``), so the datasheet
@@ -307,6 +319,22 @@ configuration simulates the array's schematic, not its extraction. The
 comparator and kickback runs were made before the switch was replaced (they
 do not contain it); the switch, drivers and conversion runs with the final
 switch.
+
+Each case adds its flags to ``signoff sim crossings/bentar_crossings.toml
+BENCH``, as the table below gives.
+
+===================  ===============================================
+Case                 Flags
+===================  ===============================================
+ss_hot               ``--corner ss_cold --at temp=105``
+ff_low_supply        ``--corner ff_hot --at vdd=1.62 --at dvdd=1.62``
+ff_cold_low_supply   ``--corner ff_hot --at temp=-40 --at vdd=1.62
+                     --at dvdd=1.62``
+ss_passives_low      ``--corner ss_passives_low``
+ff_passives_high     ``--corner ff_passives_high``
+avdd_low_dvdd_high   ``--corner ss_cold --at dvdd=1.98``
+avdd_high_dvdd_low   ``--corner ff_hot --at dvdd=1.62``
+===================  ===============================================
 
 The first drivers runs stopped, because the drivers deck still read ``vdd``
 for its logic supply where the crossing corners set ``dvdd``. The deck now

@@ -9,7 +9,7 @@
 * releases at the hold edge, do not depend on the input. The transmission
 * gate of the first cut released a channel charge that changed slope where
 * its pfet stopped conducting, which left 0.50 LSB of injection after a line
-* fit at ss_cold (design notes, section 4).
+* fit at ss_cold (design notes, section 4.2).
 *
 * Phases: smp high tracks, smp low holds. The hold edge runs
 * smp -> smpb (gate pulled low) -> smpd -> smpdb (capacitor's bottom plate
@@ -17,9 +17,10 @@
 * until the switch is off, and the capacitor is never discharged by two
 * paths that conduct at once.
 *
-* No terminal pair of any device sees more than the supply: the boosted
-* gate g and node y reach vin + 0.9 avdd, but every device that touches them
-* has its other terminals at vin or within a threshold of avdd.
+* The boosted gate g and node y reach vin + 0.9 avdd. In steady state every
+* device that touches them has its other terminals near vin or avdd, but
+* at 1.98 V the track edge puts up to 2.3 V across some gates of the
+* bootstrap for under 0.5 ns (design notes, section 4.2).
 *
 * Diffusions: 0.29 um long, every finger's drain and source counted apart;
 * area = 0.29 W, perimeter = 2 (W + 0.29) for each diffusion.
@@ -28,7 +29,7 @@
 
 * ---- phase chain on avdd ----------------------------------------------
 
-* drives the pull-down of g (4 um) and the next stage
+* drives the pull-down of g (8 um) and the next stage
 xinvn1 smpb  smp   avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvp1 smpb  smp   avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Long inverters of about 0.3 ns each, so that x and the p-well move
