@@ -288,11 +288,14 @@ switch alone on 3 pF, with the kit's tt models at 1.98 V and 27 C, inputs
 stepping between 0 and 1.2 V, and every edge after the first 150 ns. The
 boosted nodes stay within the supply of their neighbours in steady state,
 but the track edge that follows a hold of 1.2 V with 0 V at the input puts
-up to 2.32 V from z to smp (gate of xmz3), 2.31 V from nc to smpd (gate of
-xmc2b), 2.21 V from g to y and 2.10 V from g to z for 0.05 to 0.5 ns. The
-plate's charge lifts the input node there, the capacitor's plates follow it,
-and the long inverter's output smpd undershoots to -0.3 V. This is above
-the 1.98 V of the supply range and stays on the list of open items
+up to 2.39 V from z to smp (gate of xmz3), 2.36 V from nc to smpd (gate of
+xmc2b) and 2.11 V from g to z, and the hold edge of a 1.2 V input 2.15 V
+from g to y, each for 0.05 to 0.5 ns. At the track edge the plate's charge
+lifts the input node, the capacitor's plates follow it, and the long
+inverter's output smpd undershoots to -0.39 V. Weaker xmz4 (0.42/0.5) and
+shorter long inverters (L = 0.5 um) were tried in the same deck and moved
+the worst pair between 2.22 and 2.47 V. This is above the 1.98 V of the
+supply range and stays on the list of open items
 (``switch_device_voltages``). It was not read at the other corners.
 
 The quiet-mode droop grows with the hold, 0.084 LSB over 5 us and 0.33 LSB

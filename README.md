@@ -81,7 +81,7 @@ junctions are fixed capacitors, because the kit library that `signoff` loads
 cannot simulate the kit's well diodes in a transient; that item is listed
 there with a `tool:` reason, and the `well_diodes` bench holds the
 capacitors to the diodes' span. The bootstrapped switch also puts up to
-2.3 V across some of its gates for under 0.5 ns at a track edge at 1.98 V,
+2.4 V across some of its gates for under 0.5 ns at its edges at 1.98 V,
 which is listed there too. Each block's shortest bench was also run at
 the crossing corners outside CI (`make crossings`), and every row held there
 (design notes, section 5). The drawn array covers 7322 µm²
