@@ -53,21 +53,24 @@ layout:
 convert: all
 	$(SIGNOFF) sim signoff/bentar.toml conversion --corner tt
 
-# Each block's shortest bench once at every crossing, outside CI
+# Each block's shortest bench once at every crossing, outside CI; the
+# split-supply cases also run the conversion
 CROSSING_BENCHES := switch drivers comparator kickback
+SPLIT_BENCHES    := conversion
+CROSSING_LINES   := $(subst $() ,|,$(strip $(CROSSING_BENCHES) $(SPLIT_BENCHES)))
 
 crossings: all
 	@mkdir -p build/crossings
 	@grep -v '^#' crossings/cases.txt | while read -r name flags; do \
 	  benches="$(CROSSING_BENCHES)"; \
-	  case $$name in avdd_*) benches="$$benches conversion";; esac; \
+	  case $$name in avdd_*) benches="$$benches $(SPLIT_BENCHES)";; esac; \
 	  for bench in $$benches; do \
 	    echo "$(SIGNOFF) sim crossings/bentar_crossings.toml $$bench $$flags --out build/crossings/$$name.$$bench"; \
 	  done; \
 	done > build/crossings/commands.txt
 	@xargs -P $(JOBS) -I {} sh -c '{} > "$${1##* }.log" 2>&1 || echo "failed: {}"' sh {} < build/crossings/commands.txt
 	@for log in build/crossings/*.log; do \
-	  echo "== $$log"; grep -E '^(switch|drivers|comparator|kickback|conversion) |rror' $$log; \
+	  echo "== $$log"; grep -E '^($(CROSSING_LINES)) |rror' $$log; \
 	done | tee build/crossings/summary.txt
 
 pytest:

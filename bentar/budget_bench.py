@@ -277,8 +277,8 @@ def main(arguments):
     else:
         print(f"best_side_um = {best.width_um:.6g}")
     print(f"coupling_error_lsb = {coupling:.6g}")
-    print(f"array_top_to_ground_fF = {drawn.array.top_to_ground * 1e15:.6g}")
-    for bit, farad in enumerate(drawn.array.top_to_bottom):
+    print(f"array_top_to_ground_fF = {array.top_to_ground * 1e15:.6g}")
+    for bit, farad in enumerate(array.top_to_bottom):
         print(f"top_to_b{bit}_fF = {farad * 1e15:.6g}")
     print(f"top_devices_fF = {devices * 1e15:.6g}")
     print(f"sample_switch_ohm = {switches.sampling_ohm:.6g}")
