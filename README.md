@@ -115,6 +115,7 @@ time of each bench was not measured apart in this run.
 | `.ci/run` at commit 5a8372f | 584 s (9 min 44 s) | 4157 s (69 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 | `.ci/run` at commit 297913a | 959 s (15 min 59 s) | 6893 s (115 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 | `.ci/run` at commit 3d19b13 | 1016 s (16 min 56 s) | 7235 s (121 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
+| `.ci/run` at commit b58c962 | 961 s (16 min 1 s) | 6798 s (113 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 
 The CPU time stays under 180 CPU-minutes, so a 2-core machine finishes the
 run within CI's 120 minutes. The time of each bench was not measured apart,
@@ -122,9 +123,11 @@ so the share of the rise after 5a8372f that each change caused is not known.
 The changes that reach the simulations are the switch bench's longer
 quiet-mode hold (10 us, with sixteen extracted arrays in the deck), the
 bootstrapped switch in every bench that holds a switch, and the well_diodes
-bench. The runs at 297913a and 3d19b13 differ only in netlist comments,
-documents, the list of open items and the regenerated fault patch, and gave
-the same figures. The difference in their times was not traced.
+bench. The runs at 297913a, 3d19b13 and b58c962 differ only in netlist
+comments, documents, the list of open items, the regenerated fault patch
+and two lines of the budget script's printing, and gave the same figures.
+The differences in their times were not traced. The results table's figures
+are those of these runs.
 
 ## Use
 
