@@ -22,8 +22,9 @@ from pathlib import Path
 
 import numpy as np
 
+from bentar.figures import LSB_V, NUMBER, BadInput, number
+
 BOLTZMANN   = 1.380649e-23
-LSB_V       = 2.4 / 2 ** 10
 LIMIT_LSB   = 0.5
 SIGMAS      = 3
 COUPLING_LIMIT_LSB = 0.05   # the drawn array's own bit-weight limit
@@ -33,30 +34,13 @@ CAP_CORNERS = ("nom", "low", "high")
 # drawable capm squares, 1.0 um upward in 0.05 um steps
 SWEEP_UM = tuple(round(1.0 + 0.05 * step, 2) for step in range(61))
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-class BadInput(ValueError):
-    pass
 
 
 # ----------------------------------------------------------------------
 # Checked values
 # ----------------------------------------------------------------------
-
-def number(name, value):
-    if value is None:
-        raise BadInput(f"{name} is missing")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise BadInput(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(value):
-        raise BadInput(f"{name} is not finite: {value}")
-    return value
-
 
 def positive(name, value):
     value = number(name, value)

@@ -11,48 +11,22 @@ comparator noise from ngspice runs in $SIGNOFF_DIR.
 """
 
 import dataclasses
-import os
 import re
-import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
-from bentar import budget
+from bentar import budget, figures, ngspice
+from bentar.figures import BadInput
+from bentar.ngspice import SimulationFailed, preamble
 
 LEVELS_V = (0.0, 0.3, 0.6, 0.9, 1.2)   # sampling switch input, one side's range
 PROBE_V  = 0.01                        # across each switch while its current is read
 SETTLE   = "40n"
 
-# the settings of signoff's own deck runs
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
-FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({budget.NUMBER}|\S+)\s*$")
-ERROR_LINE  = re.compile(r"^\s*(error\b|.*\berror:)|\bfailed\b|\bnot found\b|singular matrix|timestep too small",
-                         re.IGNORECASE)
-
-
-class SimulationFailed(RuntimeError):
-    pass
-
 
 # ----------------------------------------------------------------------
-# Environment and kit
+# Kit
 # ----------------------------------------------------------------------
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise budget.BadInput(f"${name} is not set")
-    return value
-
 
 def header_kit(text):
     """Kit model folder (.../libs.tech/combined/continuous), cap corner and corner_factor of a signoff header."""
@@ -60,62 +34,40 @@ def header_kit(text):
     caps = [path for path in includes if re.search(r"parameters_cap_\w+\.spice$", path)]
     globals_ = [path for path in includes if path.endswith("models_global.spice")]
     if len(caps) != 1 or len(globals_) != 1:
-        raise budget.BadInput(f"the header includes {len(caps)} cap parameter files and "
-                              f"{len(globals_)} models_global files, not one of each")
+        raise BadInput(f"the header includes {len(caps)} cap parameter files and "
+                       f"{len(globals_)} models_global files, not one of each")
     directory = Path(caps[0]).parent
     if Path(globals_[0]).parent != directory:
-        raise budget.BadInput("the header takes its cap parameters and models_global from different folders")
+        raise BadInput("the header takes its cap parameters and models_global from different folders")
     cap_corner = re.search(r"parameters_cap_(\w+)\.spice$", caps[0])[1]
     return directory, cap_corner, budget.kit_parameter(text, "corner_factor", None)
-
-
-# ----------------------------------------------------------------------
-# ngspice
-# ----------------------------------------------------------------------
-
-def figures(log):
-    """Every value printed as 'name = number', by name."""
-    values = defaultdict(list)
-    for line in log.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            values[match[1].lower()].append(match[2])
-    return values
-
-
-def required(values, name):
-    if name not in values:
-        raise SimulationFailed(f"{name} was never printed")
-    return [budget.number(name, word) for word in values[name]]
-
-
-def run_deck(directory, name, deck):
-    """Run one deck with ngspice in batch mode and return its log."""
-    deck_path = directory / f"{name}.sp"
-    log_path = directory / f"{name}.log"
-    deck_path.write_text(deck)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log_path.read_text()
-    if result.returncode != 0:
-        raise SimulationFailed(f"ngspice stopped with code {result.returncode} on {deck_path}, see {log_path}")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise SimulationFailed(f"{deck_path}: {errors[0]} (see {log_path})")
-    return text
-
-
-def preamble(title, header, netlist):
-    return f"{title}\n.include {header}\n.include {netlist}\n"
 
 
 # ----------------------------------------------------------------------
 # Block simulations
 # ----------------------------------------------------------------------
 
-def sampling_switch_ohm(directory, header, netlist):
-    """Largest on-resistance of the tracking switch across the input range.
+def probe_ohms(directory, name, lines, sources):
+    """On-resistance behind each of sources, a PROBE_V source across one switch, read at SETTLE."""
+    control = [".control", "tran 0.1n 50n"]
+    for source in sources:
+        control += [f"meas tran current_{source} find i({source}) at={SETTLE}",
+                    f"let ohm_{source} = {PROBE_V:g} / abs(current_{source})",
+                    f'echo "{source}_ohm = $&ohm_{source}"']
+    control += [".endc", ".end", ""]
+    values = figures.every_value(ngspice.run_deck(directory, name, "\n".join(lines + control)))
+
+    ohms = []
+    for source in sources:
+        found = ngspice.required(values, f"{source}_ohm")
+        if len(found) != 1:
+            raise SimulationFailed(f"{source}_ohm was printed {len(found)} times, not once")
+        ohms.append(budget.positive(f"resistance through {source}", found[0]))
+    return ohms
+
+
+def switch_ohms(directory, header, netlist, levels=LEVELS_V, name="sample_switch"):
+    """On-resistance of the tracking switch at each input level.
 
     The switch holds for its first 10 ns, so that its bootstrap capacitor
     charges, and then tracks."""
@@ -123,20 +75,17 @@ def sampling_switch_ohm(directory, header, netlist):
              "vsupply supply 0 {vdd}",
              "rsupply supply avdd 1",
              "vsample sample 0 pwl(0 0 10n 0 11n {vdd})"]
-    for index, level in enumerate(LEVELS_V):
+    for index, level in enumerate(levels):
         lines += [f"xswitch{index} in{index} out{index} sample avdd 0 sample_switch",
                   f"vin{index} in{index} 0 {level + PROBE_V / 2:g}",
                   f"vout{index} out{index} 0 {level - PROBE_V / 2:g}"]
-    lines += [".control", "tran 0.1n 50n"]
-    for index in range(len(LEVELS_V)):
-        lines += [f"meas tran current{index} find i(vout{index}) at={SETTLE}",
-                  f"let ohm{index} = {PROBE_V:g} / abs(current{index})",
-                  f'echo "switch_ohm = $&ohm{index}"']
-    lines += [".endc", ".end", ""]
-    values = required(figures(run_deck(directory, "sample_switch", "\n".join(lines))), "switch_ohm")
-    if len(values) != len(LEVELS_V):
-        raise SimulationFailed(f"{len(values)} switch resistances for {len(LEVELS_V)} input levels")
-    return max(budget.positive("switch resistance", value) for value in values)
+    sources = [f"vout{index}" for index in range(len(levels))]
+    return probe_ohms(directory, name, lines, sources)
+
+
+def sampling_switch_ohm(directory, header, netlist):
+    """Largest on-resistance of the tracking switch across the input range."""
+    return max(switch_ohms(directory, header, netlist))
 
 
 def driver_ohms(directory, header, netlist, bits):
@@ -159,19 +108,9 @@ def driver_ohms(directory, header, netlist, bits):
     for plate in plates:
         lines += [f"vdown_{plate} {plate}_down 0 {PROBE_V:g}",
                   f"vup_{plate} vref {plate}_up {PROBE_V:g}"]
-    lines += [".control", "tran 0.1n 50n"]
-    for plate in plates:
-        for direction in ("down", "up"):
-            lines += [f"meas tran current_{direction}_{plate} find i(v{direction}_{plate}) at={SETTLE}",
-                      f"let ohm_{direction}_{plate} = {PROBE_V:g} / abs(current_{direction}_{plate})",
-                      f'echo "driver_{direction}_{plate}_ohm = $&ohm_{direction}_{plate}"']
-    lines += [".endc", ".end", ""]
-    values = figures(run_deck(directory, "cdac_drivers", "\n".join(lines)))
-    ohms = []
-    for bit in range(bits):
-        pair = [required(values, f"driver_{direction}_b{bit}_ohm") for direction in ("down", "up")]
-        ohms.append(max(budget.positive(f"driver resistance of b{bit}", value) for value in sum(pair, [])))
-    return tuple(ohms)
+    sources = [f"v{direction}_b{bit}" for bit in range(bits) for direction in ("down", "up")]
+    ohms = probe_ohms(directory, "cdac_drivers", lines, sources)
+    return tuple(max(ohms[2 * bit], ohms[2 * bit + 1]) for bit in range(bits))
 
 
 def top_plate_devices(directory, header, netlist):
@@ -193,7 +132,8 @@ def top_plate_devices(directory, header, netlist):
         lines += [f"let cap_{state} = abs(imag(i(vprobe_{state}))) / (2 * pi * 1e6)",
                   f'echo "top_devices_farad = $&cap_{state}"']
     lines += [".endc", ".end", ""]
-    values = required(figures(run_deck(directory, "top_plate_devices", "\n".join(lines))), "top_devices_farad")
+    log = ngspice.run_deck(directory, "top_plate_devices", "\n".join(lines))
+    values = ngspice.required(figures.every_value(log), "top_devices_farad")
     if len(values) != 2:
         raise SimulationFailed(f"{len(values)} top-plate capacitances for two comparator states")
     return max(budget.positive("top-plate device capacitance", value) for value in values)
@@ -203,7 +143,7 @@ def deck_body(path):
     """A deck's lines after its title."""
     lines = budget.read_text(path).splitlines()
     if len(lines) < 2:
-        raise budget.BadInput(f"{path} holds no deck")
+        raise BadInput(f"{path} holds no deck")
     return "\n".join(lines[1:]) + "\n"
 
 
@@ -216,7 +156,7 @@ def standard_cells(body, kit_models, directory):
     for name in names:
         found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
         if not found:
-            raise budget.BadInput(f"{library} has no {name}")
+            raise BadInput(f"{library} has no {name}")
         cells.append(found[0])
     path = directory / "standard_cells.spice"
     path.write_text("* standard cells named by the comparator noise deck\n" + "\n\n".join(cells) + "\n")
@@ -227,8 +167,8 @@ def comparator_noise(directory, header, netlist, body, kit_models):
     """rms noise in nominal LSB of each mode, at every common mode the deck runs."""
     cells = standard_cells(body, kit_models, directory)
     deck = preamble("comparator noise", header, netlist) + f".include {cells}\n" + body
-    values = figures(run_deck(directory, "comparator_noise", deck))
-    return {mode: required(values, f"noise_{mode}_lsb") for mode in ("fast", "quiet")}
+    values = figures.every_value(ngspice.run_deck(directory, "comparator_noise", deck))
+    return {mode: ngspice.required(values, f"noise_{mode}_lsb") for mode in ("fast", "quiet")}
 
 
 # ----------------------------------------------------------------------
@@ -237,12 +177,12 @@ def comparator_noise(directory, header, netlist, body, kit_models):
 
 def main(arguments):
     if len(arguments) != 1:
-        raise budget.BadInput("usage: python3 -m bentar.budget_bench COMPARATOR_NOISE_DECK")
+        raise BadInput("usage: python3 -m bentar.budget_bench COMPARATOR_NOISE_DECK")
     noise_body = deck_body(Path(arguments[0]))
-    directory = Path(environment("SIGNOFF_DIR"))
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-    kelvin = budget.number("SIGNOFF_TEMP", environment("SIGNOFF_TEMP")) + 273.15
+    directory = Path(ngspice.environment("SIGNOFF_DIR"))
+    header = Path(ngspice.environment("SIGNOFF_HEADER"))
+    netlist = Path(ngspice.environment("SIGNOFF_NETLIST"))
+    kelvin = figures.number("SIGNOFF_TEMP", ngspice.environment("SIGNOFF_TEMP")) + 273.15
 
     # kit and array
     kit_models, cap_corner, corner_factor = header_kit(budget.read_text(header))
@@ -252,7 +192,6 @@ def main(arguments):
     coupling = budget.check_coupling(array, budget.unit_capacitance(mim, drawn.width_um, drawn.length_um))
 
     # block simulations
-    (directory / ".spiceinit").write_text(SPICEINIT.format(root=Path.cwd()))
     switches = budget.Switches(sampling_switch_ohm(directory, header, netlist),
                                driver_ohms(directory, header, netlist, array.bits))
     noise = comparator_noise(directory, header, netlist, noise_body, kit_models)
@@ -289,6 +228,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (budget.BadInput, SimulationFailed) as error:
+    except (BadInput, SimulationFailed) as error:
         print(f"budget: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,23 +8,14 @@ Run as a bench's post: ``python3 -m bentar.codes FIGURE`` reads ``$SIGNOFF_DIR/r
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-BITS     = 10
-TOP_CODE = 2 ** BITS - 1
-LSB_V    = 2.4 / 2 ** BITS
+from bentar.figures import BITS, LSB_V, TOP_CODE, BadInput, last_values
+
 MIDSCALE = 2 ** (BITS - 1) - 0.5
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)")
-
-
-class BadInput(ValueError):
-    pass
 
 
 # ----------------------------------------------------------------------
@@ -32,19 +23,10 @@ class BadInput(ValueError):
 # ----------------------------------------------------------------------
 
 def read_figures(text):
-    """{name: value} of the 'name = number' lines of a log. A name printed twice keeps its last value."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, word = match[1].lower(), match[2]
-        if not re.fullmatch(NUMBER, word):
-            if re.fullmatch(r"(code|input|quiet|ripple)\w*", name):
-                raise BadInput(f"{name} reads {word!r}, not a number")
-            continue
-        figures[name] = float(word)
-    return figures
+    """{name: value} of the 'name = number' lines of a log. A name printed twice keeps its last value.
+
+    A garbled code, input, quiet or ripple figure fails, other names are skipped."""
+    return last_values(text, strict=r"(code|input|quiet|ripple)\w*")
 
 
 def series(figures, prefix, count):

@@ -321,19 +321,6 @@ def test_header_without_the_kit_fails(header):
         budget_bench.header_kit(header)
 
 
-def test_figures_keep_every_value_of_a_name():
-    log = "noise_fast_lsb = 0.06\nnoise_fast_lsb = 0.07\nNote: x\nnoise_quiet_lsb = 0.05\n"
-    values = budget_bench.figures(log)
-    assert budget_bench.required(values, "noise_fast_lsb") == [0.06, 0.07]
-    with pytest.raises(budget_bench.SimulationFailed):
-        budget_bench.required(values, "noise_slow_lsb")
-
-
-def test_unreadable_figure_fails():
-    with pytest.raises(budget.BadInput):
-        budget_bench.required(budget_bench.figures("switch_ohm = nan\n"), "switch_ohm")
-
-
 # ----------------------------------------------------------------------
 # Coupling of the drawn routes
 # ----------------------------------------------------------------------
