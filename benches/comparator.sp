@@ -10,12 +10,8 @@ Comparator resolution time and energy
 .param vd    = 0.234375m
 .param tcm   = {tdel + 5.5*tper}
 
-* ---- Supplies ------------------------------------------------------
-vavdd avdd_s 0 {vdd}
-ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 {dvdd}
-rdvdd dvdd_s dvdd 1
-vhalf halfvdd 0 {vdd/2}
+* ---- Harness -------------------------------------------------------
+.include comparator.inc
 vhalfd halfdvdd 0 {dvdd/2}
 
 * ---- Inputs: +-0.1 LSB alternating, 0.6 V then 0.02 V --------------
@@ -27,17 +23,8 @@ rinn inn_s inn 1k
 ctp  inp 0 3.3p
 ctn  inn 0 3.3p
 
-* ---- Clock and mode through kit buffers ----------------------------
+* ---- Clock ---------------------------------------------------------
 vclk clk_s 0 pulse(0 {dvdd} {tdel-0.5n} 1n 1n {tper/2-1n} {tper})
-rclk clk_s clk_b 50
-xbclk clk_b 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
-vmode mode_s 0 {qmode*dvdd}
-xbmode mode_s 0 0 dvdd dvdd quiet sky130_fd_sc_hd__buf_2
-
-* ---- Comparator and logic load -------------------------------------
-xdut inp inn clk quiet outp outn avdd 0 comparator
-xlp outp 0 0 dvdd dvdd loadp sky130_fd_sc_hd__buf_2
-xln outn 0 0 dvdd dvdd loadn sky130_fd_sc_hd__buf_2
 
 .option noinit
 

@@ -21,12 +21,8 @@ Comparator input-referred noise estimate
 .param vmid  = 0.3
 .param ghold = 0.1
 
-* ---- Supplies ------------------------------------------------------
-vavdd avdd_s 0 {vdd}
-ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 {dvdd}
-rdvdd dvdd_s dvdd 1
-vhalf halfvdd 0 {vdd/2}
+* ---- Harness -------------------------------------------------------
+.include comparator.inc
 
 * ---- Inputs, source resistors noiseless ----------------------------
 vinp inp_s 0 {vcm}
@@ -37,17 +33,8 @@ ctp  inp_t 0 3.3p
 ctn  inn 0 3.3p
 vsig inp inp_t dc 0 ac 1
 
-* ---- Clock and mode through kit buffers ----------------------------
+* ---- Clock ---------------------------------------------------------
 vclk clk_s 0 pulse({hold*dvdd} {dvdd} 10n 1n 1n 100n 200n)
-rclk clk_s clk_b 50
-xbclk clk_b 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
-vmode mode_s 0 {qmode*dvdd}
-xbmode mode_s 0 0 dvdd dvdd quiet sky130_fd_sc_hd__buf_2
-
-* ---- Comparator and logic load -------------------------------------
-xdut inp inn clk quiet outp outn avdd 0 comparator
-xlp outp 0 0 dvdd dvdd loadp sky130_fd_sc_hd__buf_2
-xln outn 0 0 dvdd dvdd loadn sky130_fd_sc_hd__buf_2
 
 * ---- Hold for .noise, open in transient ----------------------------
 vmid mid 0 {vmid}

@@ -7,11 +7,9 @@ Comparator input-referred offset against common mode
 .param vcm   = 0.6
 .param vdiff = 0
 
-* ---- Supplies ------------------------------------------------------
-vavdd avdd_s 0 {vdd}
-ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 {dvdd}
-rdvdd dvdd_s dvdd 1
+* ---- Harness, fast mode --------------------------------------------
+.param qmode = 0
+.include comparator.inc
 
 * ---- Inputs --------------------------------------------------------
 vinp inp_s 0 {vcm + vdiff/2}
@@ -23,15 +21,6 @@ ctn  inn 0 3.3p
 
 * ---- One fast-mode decision ----------------------------------------
 vclk clk_s 0 pulse(0 {dvdd} 5n 1n 1n 30.25n 62.5n)
-rclk clk_s clk_b 50
-xbclk clk_b 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
-vmode mode_s 0 0
-xbmode mode_s 0 0 dvdd dvdd quiet sky130_fd_sc_hd__buf_2
-
-* ---- Comparator and logic load -------------------------------------
-xdut inp inn clk quiet outp outn avdd 0 comparator
-xlp outp 0 0 dvdd dvdd loadp sky130_fd_sc_hd__buf_2
-xln outn 0 0 dvdd dvdd loadn sky130_fd_sc_hd__buf_2
 
 .option noinit
 

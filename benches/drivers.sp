@@ -5,13 +5,8 @@ bottom-plate drivers: array settling and on-resistance
 
 * ---- supplies ---------------------------------------------------------
 
-vavdd avdd_src 0 {vdd}
-ravdd avdd_src avdd 1
-vdvdd dvdd_src 0 {dvdd}
-rdvdd dvdd_src dvdd 1
-vvref vref_src 0 {vref}
-rvref vref_src vref_r 20
-lvref vref_r vref 1n
+vavdd avdd_s 0 {vdd}
+.include supplies.inc
 vhalf half 0 {dvdd/2}
 
 * ---- controls ---------------------------------------------------------

@@ -9,22 +9,17 @@ Comparator kickback into the arrays and their drivers
 .param vd   = 0.234375m
 .param tcm  = {tdel + 5.5*tper}
 
-* ---- Supplies ------------------------------------------------------
-vavdd  avdd_s 0 {vdd}
-ravdd  avdd_s avdd 1
-vdvdd  dvdd_s 0 {dvdd}
-rdvdd  dvdd_s dvdd 1
-vvref  vref_s 0 {vref}
-rvref  vref_s vref_l 20
-lvref  vref_l vref 1n
-vhalf  halfvdd 0 {vdd/2}
+* ---- Harness, fast mode --------------------------------------------
+* The top plates are the comparator inputs inp and inn.
+.param qmode = 0
+.include comparator.inc
 
 * ---- Inputs: +-0.1 LSB alternating, 0.6 V then 0.02 V --------------
 vcm  cm 0 pulse(0.6 0.02 {tcm-1n} 2n 2n 1 2)
 vsp  inp_s cm pulse({vd/2} {-vd/2} {tdel+tper/2-0.5n} 1n 1n {tper-1n} {2*tper})
 vsn  inn_s cm pulse({-vd/2} {vd/2} {tdel+tper/2-0.5n} 1n 1n {tper-1n} {2*tper})
-rinp inp_s topp 1k
-rinn inn_s topn 1k
+rinp inp_s inp 1k
+rinn inn_s inn 1k
 
 * ---- Arrays and drivers --------------------------------------------
 * The P side holds b8 at ground and b7 to b0 at VREF, the N side the
@@ -40,24 +35,16 @@ xdrvp highp lowp lowp lowp lowp lowp lowp lowp lowp
 +     bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 cdac_drivers
 xdrvn lown highn highn highn highn highn highn highn highn
 +     bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 cdac_drivers
-xarrp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 cdac_array
-xarrn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 cdac_array
+xarrp inp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 cdac_array
+xarrn inn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 cdac_array
 
-* ---- Clock and mode through kit buffers ----------------------------
-vclk  clk_s 0 pulse(0 {dvdd} {tdel-0.5n} 1n 1n {tper/2-1n} {tper})
-rclk  clk_s clk_b 50
-xbclk clk_b 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
-xbmode 0 0 0 dvdd dvdd quiet sky130_fd_sc_hd__buf_2
-
-* ---- Comparator and logic load -------------------------------------
-xdut topp topn clk quiet outp outn avdd 0 comparator
-xlp  outp 0 0 dvdd dvdd loadp sky130_fd_sc_hd__buf_2
-xln  outn 0 0 dvdd dvdd loadn sky130_fd_sc_hd__buf_2
+* ---- Clock ---------------------------------------------------------
+vclk clk_s 0 pulse(0 {dvdd} {tdel-0.5n} 1n 1n {tper/2-1n} {tper})
 
 .option noinit
 
 .control
-save v(topp) v(topn) v(outp) v(outn) v(xdut.clkb) v(halfvdd)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.clkb) v(halfvdd)
 + v(xdut.latp) v(xdut.latn)
 set lsb = 2.34375e-3
 tran 20p 770n 0 50p
@@ -67,7 +54,7 @@ tran 20p 770n 0 50p
 * from the tail edge (clkb at vdd/2) until the latch nodes' mean reaches
 * 0.1 V, where regeneration takes over and kicks back on its own.
 let half = v(halfvdd)[0]
-let differential = v(topp) - v(topn)
+let differential = v(inp) - v(inn)
 let latch_mean = (v(xdut.latp) + v(xdut.latn))/2
 let tper = 62.5e-9
 let tdel = 20e-9

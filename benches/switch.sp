@@ -5,13 +5,8 @@ sampling switch: on-resistance, tracking, injection, aperture and hold droop
 
 * ---- supplies ---------------------------------------------------------
 
-vavdd avdd_src 0 {vdd}
-ravdd avdd_src avdd 1
-vdvdd dvdd_src 0 {dvdd}
-rdvdd dvdd_src dvdd 1
-vvref vref_src 0 {vref}
-rvref vref_src vref_r 20
-lvref vref_r vref 1n
+vavdd avdd_s 0 {vdd}
+.include supplies.inc
 
 * The aperture group has supplies of its own, so that its twelve edges
 * do not disturb the injection figures.

@@ -8,13 +8,9 @@ sampling switch well junctions: the kit's diodes against the switch's fixed capa
 * transient that contains these diodes (signoff/pending,
 * switch_well_diodes). This deck reads the kit's diodes at the planned
 * well sizes over the bias range that each junction sees, and counts the
-* fixed capacitors of spice/sample_switch.spice that lie outside that
-* range at this corner. The two values below are that netlist's. The
-* bias sources are typed out one by one, as ngspice's AC analysis sweeps
-* no DC source.
-
-.param c_pwell_fixed = 34f
-.param c_nwell_fixed = 9f
+* switch's fixed capacitors that lie outside that range at this corner.
+* The bias sources are typed out one by one, as ngspice's AC analysis
+* sweeps no DC source.
 
 * p-well of the sampling device to its deep n-well at avdd (pw2dn),
 * 14 um x 6 um, 40 um around, at seven reverse biases from avdd - 1.2 V
@@ -53,14 +49,12 @@ xdnw5 0 nw5 sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 vnw6 nw6 0 dc {vdd + (1.2 - 0.1 * vdd) * 6 / 6} ac 1
 xdnw6 0 nw6 sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 
-* the fixed capacitors, read back in the control block
-vcpw cpw 0 {c_pwell_fixed * 1e15}
-vcnw cnw 0 {c_nwell_fixed * 1e15}
+* A held switch. The control block reads its fixed capacitors cpw and
+* cnwy by device name, and a missing name voids the run.
+vavdd avdd 0 {vdd}
+xsw 0 0 0 avdd 0 sample_switch
 
 .control
-op
-let pw_fixed = v(cpw)
-let nw_fixed = v(cnw)
 ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6
 let pw_cap = vector(7)
@@ -83,13 +77,15 @@ let pwell_cap_min_ff = vecmin(pw_cap)
 let pwell_cap_max_ff = vecmax(pw_cap)
 let nwell_cap_min_ff = vecmin(nw_cap)
 let nwell_cap_max_ff = vecmax(nw_cap)
-let pw_fixed = op1.pw_fixed
-let nw_fixed = op1.nw_fixed
+let pw_fixed = @c.xsw.cpw[capacitance] * 1e15
+let nw_fixed = @c.xsw.cnwy[capacitance] * 1e15
 let well_caps_outside = (pw_fixed lt pwell_cap_min_ff) + (pw_fixed gt pwell_cap_max_ff) + (nw_fixed lt nwell_cap_min_ff) + (nw_fixed gt nwell_cap_max_ff)
 echo "pwell_cap_min_ff = $&pwell_cap_min_ff"
 echo "pwell_cap_max_ff = $&pwell_cap_max_ff"
 echo "nwell_cap_min_ff = $&nwell_cap_min_ff"
 echo "nwell_cap_max_ff = $&nwell_cap_max_ff"
+echo "pwell_cap_fixed_ff = $&pw_fixed"
+echo "nwell_cap_fixed_ff = $&nw_fixed"
 echo "well_caps_outside = $&well_caps_outside"
 .endc
 

@@ -22,6 +22,7 @@ from bentar.ngspice import SimulationFailed, preamble
 LEVELS_V = (0.0, 0.3, 0.6, 0.9, 1.2)   # sampling switch input, one side's range
 PROBE_V  = 0.01                        # across each switch while its current is read
 SETTLE   = "40n"
+CELLS    = ("sample_switch", "cdac_array", "cdac_drivers", "comparator")
 
 
 # ----------------------------------------------------------------------
@@ -139,9 +140,9 @@ def top_plate_devices(directory, header, netlist):
     return max(budget.positive("top-plate device capacitance", value) for value in values)
 
 
-def deck_body(path):
-    """A deck's lines after its title."""
-    lines = budget.read_text(path).splitlines()
+def deck_body(path, cells=CELLS):
+    """A deck's lines after its title, with its includes read in, less the listed cells' own files."""
+    lines = ngspice.flatten(path, cells).splitlines()
     if len(lines) < 2:
         raise BadInput(f"{path} holds no deck")
     return "\n".join(lines[1:]) + "\n"

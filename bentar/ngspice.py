@@ -10,6 +10,8 @@ from pathlib import Path
 
 from bentar.figures import BadInput, number
 
+ROOT = Path(__file__).resolve().parents[1]
+
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:)|\bfailed\b|\bnot found\b|singular matrix|timestep too small",
                         re.IGNORECASE)
 
@@ -43,6 +45,33 @@ def start_file():
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
+
+def flatten(path, cells, seen=()):
+    """A deck's text with its includes read in, less the listed cells' own files.
+
+    An include is looked up beside its file, then from the project's root,
+    as in signoff's deck runs. The listed cells come from $SIGNOFF_NETLIST,
+    and $ROOT becomes the project's root."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BadInput(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        include = re.match(r"^\s*\.include\s+\"?([^\s\"]+)\"?", line, re.IGNORECASE)
+        if include:
+            target = path.parent / include[1]
+            if not target.exists():
+                target = ROOT / include[1]
+            if not target.is_file():
+                raise BadInput(f"{path}: no file {include[1]} beside it or in the project")
+            target = target.resolve()
+            if target.suffix == ".spice" and target.stem in cells:
+                continue
+            lines.append(flatten(target, cells, seen + (path,)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
 
 def preamble(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n"
