@@ -1,0 +1,331 @@
+# ======================================================================
+# model_bench.py  Real-number model: parameters, SNDR and linearity
+# ======================================================================
+"""Command bench of the real-number model, run once per corner.
+
+    python3 -m bentar.model_bench
+
+Every parameter of model/bentar_model.sv comes from block simulations at
+the corner under test, run here through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, and from the extracted array in the latter.
+"""
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bentar import budget, budget_bench, figures, linearity, ngspice, spectrum
+from bentar.figures import BadInput, LSB_V
+from bentar.ngspice import SimulationFailed, preamble
+
+ROOT = ngspice.ROOT
+
+SWITCH_LEVELS_V = tuple(round(0.15 * level, 2) for level in range(9))
+DELAY_INPUTS_V  = (1e-3, 1e-4, 2e-5)
+DELAY_COMMONS_V = (0.6, 0.02)
+MISMATCH_SEED   = 20261224
+SINE_DBFS       = -1.0
+SINE_SAMPLES    = 4096
+SINE_CYCLES     = 2047
+RAMP_SAMPLES    = 20480
+RAMP_OVERRANGE  = 1.02
+MODEL_SOURCES   = ("model/bentar_model.sv", "model/model_run.sv", "rtl/sar_logic.sv")
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    directory: Path
+    header: Path
+    netlist: Path
+    kelvin: float
+
+
+def corner_from_environment():
+    return Corner(Path(ngspice.environment("SIGNOFF_DIR")),
+                  Path(ngspice.environment("SIGNOFF_HEADER")),
+                  Path(ngspice.environment("SIGNOFF_NETLIST")),
+                  figures.number("SIGNOFF_TEMP", ngspice.environment("SIGNOFF_TEMP")) + 273.15)
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+def deck_run(corner, name, deck_path, title, extra=""):
+    """Run a project deck (after its title) under the corner's header, netlist and kit cells."""
+    body = ngspice.flatten(deck_path, budget_bench.CELLS).split("\n", 1)[1]
+    body = re.sub(r"^\s*\.end\s*$", "", body, flags=re.IGNORECASE | re.MULTILINE)
+    return run_body(corner, name, title, extra + body + "\n.end\n")
+
+
+def run_body(corner, name, title, body):
+    kit_models = budget_bench.header_kit(budget.read_text(corner.header))[0]
+    cells = budget_bench.standard_cells(body, kit_models, corner.directory)
+    deck = preamble(title, corner.header, corner.netlist) + f".include {cells}\n" + body
+    return ngspice.run_deck(corner.directory, name, deck)
+
+
+def printed(log, names):
+    values = figures.last_values(log, strict="|".join(names))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationFailed(f"never printed: {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+# ----------------------------------------------------------------------
+# Block simulations
+# ----------------------------------------------------------------------
+
+def core_sampling(corner):
+    """Sampling gain and pedestal of the core's held top plates, and the b8 step of each side.
+
+    The array alone misses the capacitance that the held switch and the
+    comparator add to each plate, so the step is taken from the core."""
+    names = ["held_p_zero", "held_n_zero", "held_p_plus", "held_n_plus",
+             "held_p_minus", "held_n_minus", "step_p8", "step_n8"]
+    values = printed(deck_run(corner, "model_core", ROOT / "benches/model_core.sp", "model core"), names)
+    inputs = np.array([0.6, 0.6, 0.9, 0.3, 0.3, 0.9])
+    held = np.array([values[name] for name in names[:6]])
+    gain, pedestal = np.polyfit(inputs, held, 1)
+    return {"sample_gain": gain, "sample_pedestal_volt": pedestal,
+            "step_p8": budget.positive("b8 step, positive side", values["step_p8"]),
+            "step_n8": budget.positive("b8 step, negative side", values["step_n8"])}
+
+
+def comparator_delays(corner):
+    """t0 and tau of t = t0 + tau ln(1 V / |dV|) in each mode, at the slower common mode."""
+    lines = ["vavdd avdd_s 0 {vdd}", "ravdd avdd_s avdd 1", "vdvdd dvdd_s 0 {dvdd}", "rdvdd dvdd_s dvdd 1",
+             "vhalf halfvdd 0 {vdd/2}", "vhalfd halfdvdd 0 {dvdd/2}",
+             "",
+             "* A -2 mV decision sets each SR latch to outn, and the second,",
+             "* of the size under test, flips it. Inputs change with the clock low.",
+             "* Quiet mode resolves within 20 ns, so its decisions last 62.5 ns here.",
+             "vclkfast clkfast_s 0 pulse(0 {dvdd} 19.5n 1n 1n 30.25n 62.5n)",
+             "vclkquiet clkquiet_s 0 pulse(0 {dvdd} 19.5n 1n 1n 61.5n 125n)",
+             "vlevelfast levelfast_s 0 0",
+             "vlevelquiet levelquiet_s 0 {dvdd}"]
+    for signal in ("clkfast", "clkquiet"):
+        lines += [f"r{signal} {signal}_s {signal}_b 50",
+                  f"xb{signal} {signal}_b 0 0 dvdd dvdd {signal} sky130_fd_sc_hd__buf_2"]
+    for mode in ("fast", "quiet"):
+        lines.append(f"xb{mode} level{mode}_s 0 0 dvdd dvdd level{mode} sky130_fd_sc_hd__buf_2")
+
+    second = {"fast": 51.25e-9, "quiet": 82.5e-9}
+    cases = []
+    for mode in ("fast", "quiet"):
+        for common in DELAY_COMMONS_V:
+            for size in DELAY_INPUTS_V:
+                case = f"{mode}_{len(cases)}"
+                cases.append((case, mode, common, size))
+                change = second[mode]
+                for side, sign in (("p", 1), ("n", -1)):
+                    lines.append(f"v{side}_{case} {side}_{case}_s 0 pwl(0 {common - sign * 1e-3:.6g} "
+                                 f"{change:.6g} {common - sign * 1e-3:.6g} "
+                                 f"{change + 1e-9:.6g} {common + sign * size / 2:.8g})")
+                    lines.append(f"r{side}_{case} {side}_{case}_s {side}_{case} 1k")
+                    lines.append(f"c{side}_{case} {side}_{case} 0 3.3p")
+                lines.append(f"x_{case} p_{case} n_{case} clk{mode} level{mode} "
+                             f"outp_{case} outn_{case} avdd 0 comparator")
+                lines.append(f"xloadp_{case} outp_{case} 0 0 dvdd dvdd loadp_{case} sky130_fd_sc_hd__buf_2")
+                lines.append(f"xloadn_{case} outn_{case} 0 0 dvdd dvdd loadn_{case} sky130_fd_sc_hd__buf_2")
+
+    start = {"fast": "50n", "quiet": "125n"}
+    lines += [".option noinit", ".control",
+              "save v(clkfast) v(clkquiet) v(halfvdd) v(halfdvdd) "
+              + " ".join(f"v(outp_{case})" for case, *_ in cases),
+              "tran 20p 220n 0 0.1n",
+              "let half = v(halfvdd)[0]",
+              "let half_logic = v(halfdvdd)[0]"]
+    for case, mode, _, _ in cases:
+        lines.append(f"meas tran delay_{case} trig v(clk{mode}) val=$&half_logic rise=1 td={start[mode]} "
+                     f"targ v(outp_{case}) val=$&half rise=1 td={start[mode]}")
+    lines += [".endc", ".end", ""]
+    log = run_body(corner, "model_comparator_delay", "comparator delay", "\n".join(lines))
+    delays = printed(log, [f"delay_{case}" for case, *_ in cases])
+
+    fits = {}
+    for mode in ("fast", "quiet"):
+        best = None
+        for common in DELAY_COMMONS_V:
+            chosen = [(size, delays[f"delay_{case}"]) for case, m, c, size in cases if m == mode and c == common]
+            logs = np.log([1.0 / size for size, _ in chosen])
+            times = np.array([budget.positive("comparator delay", delay) for _, delay in chosen])
+            tau, t0 = np.polyfit(logs, times, 1)
+            slowest = t0 + tau * math.log(1.0 / min(DELAY_INPUTS_V))
+            if best is None or slowest > best[0]:
+                best = (slowest, t0, tau)
+        fits[mode] = best[1:]
+    return fits
+
+
+def comparator_offsets(corner):
+    """Offset at each common mode of the offset search, in volts, on one fixed-seed mismatch draw.
+
+    A corner run loads no mismatch models, which would give about zero at
+    every common mode, so this run switches them on."""
+    extra = ".param MC_MM_SWITCH=1\n"
+    log = deck_run(corner, "model_comparator_offset", ROOT / "benches/comparator_offset.sp",
+                   "comparator offset with mismatch", extra)
+    values = figures.last_values(log, strict=r"offset_cm\d+_lsb")
+    found = sorted((int(name[len("offset_cm"):-len("_lsb")]) / 1000, value * LSB_V)
+                   for name, value in values.items() if re.fullmatch(r"offset_cm\d+_lsb", name))
+    if len(found) != 5:
+        raise SimulationFailed(f"the offset search printed {len(found)} common modes, not 5")
+    return found
+
+
+def comparator_noise(corner):
+    """rms noise in volts of each mode, the worse common mode, from the .noise estimate."""
+    kit_models = budget_bench.header_kit(budget.read_text(corner.header))[0]
+    body = budget_bench.deck_body(ROOT / "benches/comparator_noise.sp")
+    rms = budget_bench.comparator_noise(corner.directory, corner.header, corner.netlist, body, kit_models)
+    return {mode: budget.worst(values, f"{mode} noise") * LSB_V for mode, values in rms.items()}
+
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+
+def parameters(corner, noise_and_mismatch=True):
+    """Every parameter of the model at this corner, in the order that the model reads them."""
+    kit_models, cap_corner, corner_factor = budget_bench.header_kit(budget.read_text(corner.header))
+    mim = budget.read_mim(kit_models, cap_corner, corner_factor)
+    drawn = budget.read_array(corner.netlist)
+    unit = budget.unit_capacitance(mim, drawn.width_um, drawn.length_um)
+
+    switch_ohms = budget_bench.switch_ohms(corner.directory, corner.header, corner.netlist, SWITCH_LEVELS_V,
+                                           "model_switch")
+    driver_ohms = budget_bench.driver_ohms(corner.directory, corner.header, corner.netlist, drawn.array.bits)
+    devices = budget_bench.top_plate_devices(corner.directory, corner.header, corner.netlist)
+    plate = dataclasses.replace(drawn.array, top_to_ground=drawn.array.top_to_ground + devices)
+    switches = budget.Switches(max(switch_ohms), driver_ohms)
+    sampling = core_sampling(corner)
+    delays = comparator_delays(corner)
+
+    values = []
+    for volt, ohm in zip(SWITCH_LEVELS_V, switch_ohms):
+        values += [(f"switch_volt{len(values) // 2}", volt), (f"switch_ohm{len(values) // 2}", ohm)]
+    values.append(("plate_farad", budget.top_capacitance(plate, unit)))
+    values.append(("sample_gain", sampling["sample_gain"]))
+    values.append(("sample_pedestal_volt", sampling["sample_pedestal_volt"]))
+
+    # Bit steps: the b8 step of the core, shared out by the extracted
+    # branches; mismatch moves each side's branch by its own draw.
+    branches = budget.branch_capacitances(drawn.array, unit)
+    ratios = branches / branches[-1]
+    positive_weights = sampling["step_p8"] * ratios
+    negative_weights = sampling["step_n8"] * ratios
+    if noise_and_mismatch:
+        draw = np.random.default_rng(MISMATCH_SEED)
+        sigma = budget.unit_mismatch(mim, drawn.width_um, drawn.length_um)
+        mim_share = np.asarray(drawn.array.units) * unit / branches
+        for weights in (positive_weights, negative_weights):
+            spread = sigma / np.sqrt(np.asarray(drawn.array.units)) * mim_share
+            weights *= 1 + spread * draw.standard_normal(len(weights))
+        thermal = math.sqrt(budget.top_plate_noise(plate, unit, switches, corner.kelvin))
+        offsets = comparator_offsets(corner)
+        noise = comparator_noise(corner)
+    else:
+        thermal = 0.0
+        offsets = [(common, 0.0) for common in (0.02, 0.15, 0.3, 0.45, 0.6)]
+        noise = {"fast": 0.0, "quiet": 0.0}
+
+    values.append(("thermal_sigma_volt", thermal))
+    for bit in range(drawn.array.bits):
+        values += [(f"weight_p{bit}_volt", positive_weights[bit]), (f"weight_n{bit}_volt", negative_weights[bit])]
+    for level, (common, volt) in enumerate(offsets):
+        values += [(f"offset_cm{level}_volt", common), (f"offset{level}_volt", volt)]
+    values += [("noise_fast_sigma_volt", noise["fast"]), ("noise_quiet_sigma_volt", noise["quiet"]),
+               ("delay_fast_t0_s", delays["fast"][0]), ("delay_fast_tau_s", delays["fast"][1]),
+               ("delay_quiet_t0_s", delays["quiet"][0]), ("delay_quiet_tau_s", delays["quiet"][1]),
+               ("seed", MISMATCH_SEED % 2 ** 31)]
+    for name, value in values:
+        if not math.isfinite(value):
+            raise BadInput(f"model parameter {name} is {value}")
+    return values
+
+
+def write_parameters(path, values):
+    Path(path).write_text("".join(f"{name} = {value:.9g}\n" for name, value in values))
+
+
+def full_scale(values):
+    """Differential input at which the model's codes reach the top, in volts."""
+    table = dict(values)
+    top = sum(table[f"weight_{side}{bit}_volt"] for side in "pn" for bit in range(9)) / 2
+    return (top + table["weight_p0_volt"] / 2 + table["weight_n0_volt"] / 2) / table["sample_gain"]
+
+
+# ----------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------
+
+def compile_model(directory):
+    target = Path(directory) / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / source) for source in MODEL_SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise SimulationFailed(f"iverilog failed: {result.stderr.strip() or result.stdout.strip()}")
+    return target
+
+
+def run_model(directory, program, parameter_file, name, **settings):
+    """Codes of one model run, written to NAME.codes in directory."""
+    codes = Path(directory) / f"{name}.codes"
+    arguments = ["vvp", "-n", str(program), f"+model_parameters={parameter_file}", f"+codes={codes}"]
+    arguments += [f"+{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(arguments, cwd=directory, capture_output=True, text=True)
+    (Path(directory) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", result.stdout + result.stderr):
+        raise SimulationFailed(f"the model run {name} failed, see {name}.log")
+    return codes
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+
+def main(arguments):
+    if arguments:
+        raise BadInput("usage: python3 -m bentar.model_bench")
+    corner = corner_from_environment()
+    values = parameters(corner)
+    parameter_file = corner.directory / "model_parameters.txt"
+    write_parameters(parameter_file, values)
+    program = compile_model(corner.directory)
+    scale = full_scale(values)
+
+    amplitude = scale * 10 ** (SINE_DBFS / 20)
+    results = {}
+    for mode, quiet in (("fast", 0), ("quiet", 1)):
+        codes = run_model(corner.directory, program, parameter_file, f"sine_{mode}", stimulus="sine", quiet=quiet,
+                          samples=SINE_SAMPLES, cycles=SINE_CYCLES, amplitude=f"{amplitude:.9g}")
+        results[mode] = spectrum.analyse(spectrum.read_codes(codes, count=SINE_SAMPLES))
+    ramp = run_model(corner.directory, program, parameter_file, "ramp", stimulus="ramp",
+                     samples=RAMP_SAMPLES, amplitude=f"{scale * RAMP_OVERRANGE:.9g}")
+    static = linearity.code_density(spectrum.read_codes(ramp, count=RAMP_SAMPLES))
+
+    print(f"sndr_db = {results['fast'].sndr_db:.4f}")
+    print(f"sfdr_db = {results['fast'].sfdr_db:.4f}")
+    print(f"enob = {results['fast'].enob:.4f}")
+    print(f"sndr_quiet_db = {results['quiet'].sndr_db:.4f}")
+    print(f"dnl_lsb = {abs(static.dnl_lsb):.4f}")
+    print(f"inl_lsb = {abs(static.inl_lsb):.4f}")
+    print(f"hits_per_code = {static.hits_per_code:.2f}")
+    print(f"full_scale_v = {scale:.5f}")
+    print(f"sine_amplitude_v = {amplitude:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BadInput, SimulationFailed, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
