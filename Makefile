@@ -98,3 +98,12 @@ clean:
 
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# ----------------------------------------------------------------------
+# Logic benches in Icarus
+# ----------------------------------------------------------------------
+
+.PHONY: logic
+
+logic:
+	$(PYTHON) tb/run_logic.py

@@ -31,7 +31,7 @@ def transistor_codes(corner):
 def model_codes(corner, inputs):
     values = model_bench.parameters(corner, noise_and_mismatch=False)
     parameter_file = corner.directory / "model_parameters_ideal.txt"
-    model_bench.write_parameters(parameter_file, values)
+    model_bench.write_parameters(parameter_file, values, "noise and mismatch off, for the agreement bench")
     levels = corner.directory / "levels.txt"
     levels.write_text("".join(f"{volt:.6f}\n" for volt in inputs))
     program = model_bench.compile_model(corner.directory)

@@ -252,8 +252,10 @@ def parameters(corner, noise_and_mismatch=True):
     return values
 
 
-def write_parameters(path, values):
-    Path(path).write_text("".join(f"{name} = {value:.9g}\n" for name, value in values))
+def write_parameters(path, values, note):
+    lines = [f"# Written by the model bench: {note}\n"]
+    lines += [f"{name} = {value:.9g}\n" for name, value in values]
+    Path(path).write_text("".join(lines))
 
 
 def full_scale(values):
@@ -298,7 +300,7 @@ def main(arguments):
     corner = corner_from_environment()
     values = parameters(corner)
     parameter_file = corner.directory / "model_parameters.txt"
-    write_parameters(parameter_file, values)
+    write_parameters(parameter_file, values, f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}")
     program = compile_model(corner.directory)
     scale = full_scale(values)
 

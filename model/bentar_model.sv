@@ -47,12 +47,16 @@ module bentar_model #(
   string  parameter_file;
   integer file;
 
+  // Lines that start with # are notes and are skipped.
   task automatic take(input string expected, output real value);
-    string  name;
+    string  line, name;
     integer count;
-    count = $fscanf(file, " %s = %f", name, value);
+    line = "";
+    while (line == "" || line.substr(0, 0) == "#" || line == "\n")
+      if (!$fgets(line, file)) $fatal(1, "%s ends before '%s'", parameter_file, expected);
+    count = $sscanf(line, "%s = %f", name, value);
     if (count != 2 || name != expected)
-      $fatal(1, "%s: expected '%s = number', read '%s' (%0d fields)", parameter_file, expected, name, count);
+      $fatal(1, "%s: expected '%s = number', read '%s'", parameter_file, expected, line);
   endtask
 
   initial begin

@@ -37,11 +37,11 @@ module sar_logic (
   // Mode synchroniser
   // ----------------------------------------------------------------
 
+  // No reset, so that MODE held during reset reaches the first conversion
   logic [1:0] mode_sync;
 
-  always_ff @(posedge clk or posedge reset)
-    if (reset) mode_sync <= 2'b00;
-    else       mode_sync <= {mode_sync[0], mode};
+  always_ff @(posedge clk)
+    mode_sync <= {mode_sync[0], mode};
 
   // ----------------------------------------------------------------
   // Sequence
@@ -85,12 +85,16 @@ module sar_logic (
         end
       end
 
+      // The comparator load follows MODE at the end of cycle 0, while the
+      // switches track, which includes the first cycle after reset.
+      if (cycle == 4'd0)
+        quiet <= mode_sync[1];
+
       if (cycle == LAST_CYCLE) begin
         data     <= {decisions[9:1], decision};
         valid    <= 1'b1;
         tracking <= 1'b1;
         deciding <= 1'b0;
-        quiet    <= mode_sync[1];
         dp       <= '0;
         dn       <= '0;
       end
