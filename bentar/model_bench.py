@@ -35,7 +35,7 @@ SINE_SAMPLES    = 4096
 SINE_CYCLES     = 2047
 RAMP_SAMPLES    = 20480
 RAMP_OVERRANGE  = 1.02
-MODEL_SOURCES   = ("model/bentar_model.sv", "model/model_run.sv", "rtl/sar_logic.sv")
+MODEL_SOURCES   = ("model/bentar_model.sv", "model/converter_model.sv", "model/model_run.sv", "rtl/sar_logic.sv")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -41,20 +41,14 @@ module logic_bench;
   // Converter: logic and analog model
   // ----------------------------------------------------------------
 
-  logic       smp, cmp_clk, quiet, cmpp, cmpn, valid;
-  logic [8:0] dp, dn;
+  logic       smp, cmp_clk, quiet, valid;
   logic [9:0] data;
   real        vinp = COMMON_MODE;
   real        vinn = COMMON_MODE;
 
-  sar_logic logic_core (
-    .clk(clk), .rst_n(rst_n), .mode(mode), .cmpp(cmpp), .cmpn(cmpn),
-    .smp(smp), .cmp_clk(cmp_clk), .quiet(quiet), .dp(dp), .dn(dn), .data(data), .valid(valid)
-  );
-
-  bentar_model analog_core (
-    .vinp(vinp), .vinn(vinn), .smp(smp), .cmp_clk(cmp_clk), .quiet(quiet),
-    .dp(dp), .dn(dn), .cmpp(cmpp), .cmpn(cmpn)
+  converter_model converter (
+    .clk(clk), .rst_n(rst_n), .mode(mode), .vinp(vinp), .vinn(vinn),
+    .data(data), .valid(valid), .smp(smp), .cmp_clk(cmp_clk), .quiet(quiet)
   );
 
   // ----------------------------------------------------------------

@@ -15,7 +15,7 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_nominal.txt"
 # name, sources, plusargs, figure
 BENCHES = (
     ("logic_bench",
-     ("rtl/sar_logic.sv", "model/bentar_model.sv", "tb/logic_bench.sv"),
+     ("rtl/sar_logic.sv", "model/bentar_model.sv", "model/converter_model.sv", "tb/logic_bench.sv"),
      (f"+model_parameters={PARAMETERS}",),
      "bench_failures"),
     ("reset_bench",
