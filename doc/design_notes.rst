@@ -295,8 +295,8 @@ lifts the input node, the capacitor's plates follow it, and the long
 inverter's output smpd undershoots to -0.39 V. Weaker xmz4 (0.42/0.5) and
 shorter long inverters (L = 0.5 um) were tried in the same deck and moved
 the worst pair between 2.22 and 2.47 V. This is above the 1.98 V of the
-supply range and stays on the list of open items
-(``switch_device_voltages``). It was not read at the other corners.
+supply range, and section 4.3 gives the bench that now reads it at every
+corner and the attempts to mend it.
 
 The quiet-mode droop grows with the hold, 0.084 LSB over 5 us and 0.33 LSB
 over 20 us at ff_hot (single runs of the same bench with other windows,
@@ -305,6 +305,55 @@ allows the quiet-mode clock down to 1 MHz, and ``switch_droop_quiet`` holds
 for ten decisions at that clock (10 us). The time constant is now the
 switch's resistance times the plate capacitance that the bench measures at
 the corner, not a fixed 3.3 pF.
+
+4.3 Voltages across the switch's devices
+----------------------------------------
+
+The ``switch_voltages`` bench drives three switches on the extracted array
+(a 1.2 V hold followed by 0 V tracking, its mirror image, and 0.6 V
+throughout) and prints the largest voltage across two terminals of any of
+their transistors after the first hold (row ``switch_device_voltage``, at
+most 1.98 V, the top of the supply range). With the switch as committed it
+reads 2.56 V at tt and 1.98 V, 2.62 V at ff_hot and 2.13 V at ss_cold
+(single runs of a worktree copy, ``signoff sim signoff/bentar.toml
+switch_voltages``), and 2.33 V at tt and 1.8 V (``build/sv_tt``). The worst
+pair is the gate of xmz2 to x at the hold edge of a 0 V input.
+
+The causes found are these. The long inverters of the phase chain draw or
+dump their channel charge through their outputs, so smpd swings from
+-0.39 V to 2.3 V. At the track edge x is let go before g is up, and Ms then
+takes charge from y, so x falls to -0.45 V. At the hold edge of a low input
+g falls before z is up, so y empties through Ms and x dips to -0.3 V. Nodes
+held at a rail also overshoot it by 0.05 to 0.1 V when a neighbour
+switches (the kit buffer's own smp reaches 2.01 V), so no margin is left at
+1.98 V with this structure.
+
+The attempts, each read with the same deck at tt and 1.98 V, were:
+
+1. Weaker xmz4 (0.42/0.5): 2.22 to 2.47 V over the pairs read then.
+2. Long inverters at L = 0.5 um: within the same span.
+3. Long devices of the phase chain moved to the rail side of minimum
+   switching devices: 2.30 V, and x still went below avss.
+4. The long devices as cascodes on the output side: 2.28 V, as the long
+   device's channel still forms from the output.
+5. xmc1 at 2 um and 4 um, with the delays retuned: 2.29 V, with x at the
+   track edge at -0.06 V in place of -0.28 V.
+6. xmz1 and xmz2 swapped, so that the device gated by smp sits on x, with
+   a 0.42/0.5 pull-down that holds their middle node at avss in hold:
+   2.14 V at tt, 1.89 V at ss_cold and 2.16 V at ff_hot.
+7. Attempt 6 with a minimum xinvn1, 17 fF of MOS capacitance on smpd and
+   xmz3 at 2/0.15: 2.08 V at tt and at ff_hot, 1.91 V at ss_cold. The four
+   switch rows held, but the boost fell from 1.67 V to 1.45 V, the
+   resistance rose to 132 to 145 ohm and the tracking error at ff_hot rose
+   from 0.026 LSB to 0.259 LSB, about 0.17 LSB of it from the short xmz3.
+8. Attempt 7 with xmz3 at 2/0.5: 2.15 V at tt, with 0.093 LSB of tracking
+   error at ff_hot.
+
+None met the limit, and the best (attempt 7) costs tenfold tracking error at
+ff_hot, so the committed switch is kept and the row stays unmet and listed.
+Meeting it needs a change of structure, such as holding the rail-side
+nodes below the rail or cancelling the channel charge of xgo1, which was not
+built.
 
 5 Crossings
 ===========
@@ -366,3 +415,61 @@ with the conversion logic that holds the switches in reset: 0.21 LSB of code
 error and 23.3 uW with AVDD at 1.62 V and DVDD at 1.98 V (ss_cold), and
 0.60 LSB and 73.8 uW with AVDD at 1.98 V and DVDD at 1.62 V (ff_hot), against
 1 LSB. No block stopped working and no row missed at any crossing.
+
+6 Model, logic and flow
+=======================
+
+6.1 Model run time
+------------------
+
+The first model integrated the plate voltage in 2 ns steps at every input
+change, and its input moved on a grid of 1/32 of the clock. A ramp of
+20480 fast-mode conversions then took 135 s of Icarus time and a sine of
+4096 conversions 29 s. The input now moves only while the switches track,
+on a grid of a quarter clock that is locked to the clock, each step is
+solved exactly for a straight input, steps are at most 50 ns, and a plate
+that has settled on a still input stops there. The ramp takes 12 s and the
+sine 6.5 s, and an ideal parameter set still gives 62.0 dB for a full-scale
+sine (``tests/test_model.py`` holds 60.96 dB at -1 dBFS).
+
+6.2 Block simulations for the model
+-----------------------------------
+
+The following failures were met while building the model bench:
+
+1. The comparator delay deck first ran its quiet-mode decisions with a
+   500 ns clock and took 58 s. Quiet mode resolves within 20 ns at every
+   corner (``comparator``, ss_cold), so those decisions now last 62.5 ns.
+2. A ``.option seed`` placed after the sign-off's header did not change the
+   mismatch draw (seeds 7 and 8 gave the same offsets, 1.76 LSB at 0.6 V,
+   tt). The offset search therefore runs on the header's own fixed seed,
+   with the mismatch models switched on by ``MC_MM_SWITCH``.
+3. The deck reader of the command benches looked for an include only beside
+   the including file, while the sign-off also looks from the project's
+   root, so a harness included by its root path stopped the budget and model
+   benches ("benches/benches/comparator.inc"). The reader now looks beside
+   the file and then from the root, and a missing include fails.
+
+6.3 MODE through reset
+----------------------
+
+The logic bench found that the first conversion after reset always ran in
+fast mode. Reset cleared the MODE synchroniser, and the load was taken only
+at the end of a conversion. The synchroniser now has no reset, and the load
+follows MODE at the end of cycle 0, while the switches track. The logic
+bench resets once in quiet mode, and the old logic fails it 17 times.
+
+6.4 The circuit fault that the model must feel
+----------------------------------------------
+
+The first cut's planned fault, a sampling pfet drawn long, has no
+counterpart in the bootstrapped switch. A long or narrow nfet raises its
+resistance at every input alike, and a flat resistance in series with the
+1 kOhm source delays the sampled sine without distorting it. The slip
+chosen is a bootstrap capacitor drawn 6 um x 6 um in place of 14 um x 14 um.
+The gate and y then take a share of the boost that grows with the input,
+and the switch's resistance rises from 181 ohm at 0 V to 2.7 kohm at 1.2 V at
+tt (392 ohm to 334 kohm at ss_cold). The model's SNDR falls to 55.98 dB at tt
+and 7.6 dB at ss_cold against 56 dB (single runs of the model bench on a
+patched copy, ``signoff sim signoff/bentar.toml model --corner tt`` and
+``--corner ss_cold``).

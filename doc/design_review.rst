@@ -141,14 +141,14 @@ how it was resolved.
      - The comparator's offset moves with common mode from D9 to D0. Without
        redundancy a change of a few LSB leaves missing codes that no bench saw.
      - medium
-     - Still open. Each mismatch sample's comparator offset is found at the common modes of D9 to D0, and its spread is held to 0.5 LSB at 3 sigma. The spread is 1.00 LSB (mean plus 3 sigma), so the row is listed. The model is to take the offset at each decision's common mode.
-     - ``comparator_offset`` (row ``comparator_offset_shift``, 30 samples), open item ``model``
+     - Fixed. Each mismatch sample's comparator offset is found at the common modes of D9 to D0, and its spread is held to 0.5 LSB at 3 sigma (0.429 LSB with the latch PMOS of FC3). The model takes the offset at each decision's common mode from one fixed-seed mismatch draw, so its SNDR and DNL carry the missing codes that the offset's change would leave.
+     - ``comparator_offset`` (row ``comparator_offset_shift``, 30 samples), ``model`` (rows ``sndr``, ``model_dnl``)
    * - R3
      - The code-error and supply-ripple benches simulate the schematic array,
        while their rows ask for the extracted one.
      - medium
-     - Not built yet. The array is not drawn, so the benches simulate its schematic with estimated wire loads. The rule that ``conversion``, ``supply_ripple`` and ``agreement`` use the netlist extracted from the drawn array in the same run, and fail without it, stands in the open item.
-     - open item ``extracted_array``
+     - Fixed. The array is drawn, and ``signoff/bentar.toml`` gives it its layout, so every whole-converter bench, ``budget``, ``model`` and ``agreement`` simulate the array extracted in the same run, and fail without it.
+     - ``conversion``, ``supply_ripple``, ``agreement``, ``signoff/cdac_array.toml``
    * - R4
      - 10 MHz ripple is locked to the 1 MS/s rate, so two phases can miss the
        worst code shift.
@@ -224,6 +224,26 @@ table below gives each finding with what was done and what covers it.
        bench of their own.
      - every whole-converter bench, ``make crossings``, ``well_diodes`` (row
        ``switch_well_caps``), open item ``switch_well_diodes``
+   * - PR1
+     - The agreement row compares raw codes, and the extracted array alone
+       gives a gain 3.4 % below the transistors', 17 LSB at +1.0122 V.
+     - high
+     - Fixed. The model takes its sampling gain, pedestal and b8 step from a
+       short run of the analog core at the corner, and the extracted C_k set
+       only the ratios between bits. The largest code difference is 1 LSB at
+       each corner.
+     - ``agreement`` (row ``model_agreement``, every corner)
+   * - PR2
+     - A fault reruns binding rows only, and a corner run loads no mismatch,
+       so the model's comparator offset would be about zero and a comparator
+       fault would move SNDR by 0.3 dB.
+     - high
+     - Fixed. The model bench runs the offset search with the kit's mismatch
+       models switched on and a fixed seed. The bootstrapped switch has no
+       pfet, so the fault aimed at ``sndr`` is a bootstrap capacitor drawn
+       6 um x 6 um in place of 14 um x 14 um, whose resistance then rises
+       with the input (55.98 dB at tt, 7.6 dB at ss_cold).
+     - ``model`` (row ``sndr``), fault ``switch_small_bootstrap_cap``
    * - PR3
      - The first cut's unit leaves about 10 aF of margin on a small bit, and
        the switch's time-constant row uses a fixed 3.3 pF.

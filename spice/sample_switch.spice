@@ -19,8 +19,8 @@
 *
 * The boosted gate g and node y reach vin + 0.9 avdd. In steady state every
 * device that touches them has its other terminals near vin or avdd, but
-* at 1.98 V its edges put up to 2.4 V across some gates of the bootstrap
-* for under 0.5 ns (design notes, section 4.2).
+* at 1.98 V its edges put up to 2.6 V across some devices of the bootstrap
+* for under 0.5 ns (switch_voltages bench, design notes, section 4.3).
 *
 * Diffusions: 0.29 um long, every finger's drain and source counted apart;
 * area = 0.29 W, perimeter = 2 (W + 0.29) for each diffusion.
