@@ -314,10 +314,11 @@ The ``switch_voltages`` bench drives three switches on the extracted array
 throughout) and prints the largest voltage across two terminals of any of
 their transistors after the first hold (row ``switch_device_voltage``, at
 most 1.98 V, the top of the supply range). With the switch as committed it
-reads 2.56 V at tt and 1.98 V, 2.62 V at ff_hot and 2.13 V at ss_cold
-(single runs of a worktree copy, ``signoff sim signoff/bentar.toml
-switch_voltages``), and 2.33 V at tt and 1.8 V (``build/sv_tt``). The worst
-pair is the gate of xmz2 to x at the hold edge of a 0 V input.
+reads 2.62 V at ff_hot, 2.33 V at tt and 2.13 V at ss_cold (CI run at commit
+a97c1da), and 2.56 V at tt with a 1.98 V supply (a single run,
+``signoff sim signoff/bentar.toml switch_voltages --corner tt --at
+vdd=1.98``). The worst pair is the gate of xmz2 to x at the hold edge of a
+0 V input.
 
 The causes found are these. The long inverters of the phase chain draw or
 dump their channel charge through their outputs, so smpd swings from

@@ -39,12 +39,15 @@ from that layout. The budget reads its parasitics from the same extraction.
 
 The table below gives every row of `signoff/bentar.toml` and
 `signoff/cdac_array.toml` with its worst figure over the corners that the row
-names. Every figure comes from the CI run of `.ci/run` on a fresh clone
-(`signoff run signoff/bentar.toml` and `signoff run signoff/cdac_array.toml`),
-and the Run column names the bench. In the Source column, "extracted array"
+names. Every figure comes from the CI run of `.ci/run` on a fresh clone at
+commit a97c1da (`signoff run signoff/bentar.toml` and `signoff run
+signoff/cdac_array.toml`), and the Run column names the bench. In the Source column, "extracted array"
 means every block as transistors from its schematic, with the array
 extracted from its drawn layout on both sides and the logic co-simulated.
-"Schematic" means a block bench that does not include the array.
+"Schematic" means a block bench that does not include the array. "Model"
+means the real-number model (`model/bentar_model.sv`) or the sizing budget,
+with parameters from block simulations at the corner on the extracted
+array.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -71,21 +74,33 @@ extracted from its drawn layout on both sides and the logic co-simulated.
 | switch_droop_quiet | ≤ 0.25 LSB | 0.17 LSB (10 us hold, 1 MHz clock) | ff_hot | extracted array | `switch` |
 | drivers_settle | ≤ 25 ns | 4.7 ns | ss_cold | extracted array | `drivers` |
 | cdac_array DRC, LVS, extraction | clean, match | clean, match | | drawn array | `signoff run signoff/cdac_array.toml` |
+| switch_device_voltage | ≤ 1.98 V | **2.62 V, not met** | ff_hot (tt 2.33, ss_cold 2.13) | extracted array | `switch_voltages` |
 | bit_weight_error | ≤ 0.05 LSB | 0.0021 LSB | ff_hot | extracted array | `bit_weights` |
-| sndr, model_agreement, model_dnl (stretch) | | not built | | model | |
-| logic_bench, logic_reset, flow_* | | not built | | logic | |
+| sndr | ≥ 56 dB | 60.52 dB | ff_hot (tt 60.67, ss_cold 60.77) | model | `model` |
+| model_dnl (stretch) | ≤ 0.3 LSB | 0.286 LSB | ff_hot (tt 0.235, ss_cold 0.184) | model | `model` |
+| model_agreement | ≤ 1 LSB | 1 LSB | every corner | model against extracted array | `agreement` |
+| logic_bench | 0 | 0 (3045 codes) | no corner | logic with the model, Icarus | `logic` |
+| logic_reset | 0 | 0 | no corner | logic alone, Icarus | `logic` |
+| flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | `flow` |
+| flow_setup_slack | ≥ 0 ns | 2.66 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | `flow` |
+| flow_hold_slack | ≥ 0 ns | 0.104 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | `flow` |
 
 Every row that is not met, and every part of the specification not built
 yet, stands in `signoff/pending` with its reason. The switch's well
 junctions are fixed capacitors, because the kit library that `signoff` loads
 cannot simulate the kit's well diodes in a transient; that item is listed
 there with a `tool:` reason, and the `well_diodes` bench holds the
-capacitors to the diodes' span. The bootstrapped switch also puts up to
-2.4 V across some of its gates for under 0.5 ns at its edges at 1.98 V,
-which is listed there too. Each block's shortest bench was also run at
+capacitors to the diodes' span. The bootstrapped switch puts up to 2.62 V
+across some of its transistors for under 0.5 ns at its edges (row
+`switch_device_voltage`, against 1.98 V). Eight attempts to mend it are
+recorded in the design notes (section 4.3). None met the limit, the best
+(2.08 V) cost a tenfold tracking error at ff_hot and was not adopted, and
+the row stands in `signoff/pending` with its figures. Each block's shortest bench was also run at
 the crossing corners outside CI (`make crossings`), and every row held there
 (design notes, section 5). The drawn array covers 7322 µm²
-(`cdac_array.area_um2`, about 128 by 57 µm).
+(`cdac_array.area_um2`, about 128 by 57 µm), and the datasheet gives the
+area of every part, the logic's from the flow and the undrawn blocks' as an
+estimate from their devices.
 
 The unit capacitor is a 1.55 µm square of `sky130_fd_pr__cap_mim_m3_1`
 (5.8 fF at tt, 4.6 fF at ff_hot), one drawable step above the smallest
@@ -99,9 +114,9 @@ The table below lists the faults planted in a copy of the project by
 | Fault | Patch | Row that must fail |
 |---|---|---|
 | switch nfet drawn as 4 um fingers | `tests/faults/switch_narrow_fingers.patch` | switch_droop_quiet |
+| bootstrap capacitor drawn 6 um x 6 um for 14 um x 14 um | `tests/faults/switch_small_bootstrap_cap.patch` | sndr (the model reads the switch's resistance) |
 | one unit of b3 placed as b2 in the array script | `tests/faults/array_unit_on_wrong_bit.patch` | LVS of `signoff/cdac_array.toml` |
-
-The faults of the model and the logic come with those parts.
+| each decision stored one bit low | `tests/faults/logic_decision_one_bit_off.patch` | logic_bench |
 
 ## CPU time
 
@@ -116,18 +131,17 @@ time of each bench was not measured apart in this run.
 | `.ci/run` at commit 297913a | 959 s (15 min 59 s) | 6893 s (115 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 | `.ci/run` at commit 3d19b13 | 1016 s (16 min 56 s) | 7235 s (121 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 | `.ci/run` at commit b58c962 | 961 s (16 min 1 s) | 6798 s (113 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
+| `.ci/run` at commit a97c1da | 1120 s (18 min 40 s) | 7194 s (120 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 
 The CPU time stays under 180 CPU-minutes, so a 2-core machine finishes the
-run within CI's 120 minutes. The time of each bench was not measured apart,
-so the share of the rise after 5a8372f that each change caused is not known.
-The changes that reach the simulations are the switch bench's longer
-quiet-mode hold (10 us, with sixteen extracted arrays in the deck), the
-bootstrapped switch in every bench that holds a switch, and the well_diodes
-bench. The runs at 297913a, 3d19b13 and b58c962 differ only in netlist
-comments, documents, the list of open items, the regenerated fault patch
-and two lines of the budget script's printing, and gave the same figures.
-The differences in their times were not traced. The results table's figures
-are those of these runs.
+run within CI's 120 minutes. The time of each bench was not measured apart.
+The run at a97c1da adds the model, agreement, switch_voltages, flow and logic
+benches and two planted faults (the model's and the logic's) to those
+before it, and gave the figures of the results table. The runs at 297913a,
+3d19b13 and b58c962 differ only in netlist comments, documents, the list of
+open items, the regenerated fault patch and two lines of the budget
+script's printing, and gave the same figures as each other. The
+differences in their times were not traced.
 
 ## Use
 
@@ -137,15 +151,20 @@ are those of these runs.
 | `make convert` | runs the fast-mode conversion at the typical corner and prints the eight codes |
 | `make layout` | draws the array (`build/gds/cdac_array.gds`) with `$PYTHON_EXE`, which has the klayout module |
 | `make crossings` | runs each block's shortest bench at the crossing cases of `crossings/cases.txt`, outside CI |
+| `make logic` | runs the logic bench around the model and the reset test in Icarus |
+| `make flow` | runs the stock OpenROAD flow on the conversion logic (`build/flow`) |
+| `python3 doc/figures/make_figures.py --run "..."` | draws the datasheet's model and budget plots from a sign-off run's outputs (needs matplotlib) |
 | `make test` | the CI run: pytest, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what the build needs and calls `make test`.
 
 ## Required tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Python 3
-with NumPy and pytest, Magic, netgen and KLayout (with its Python module in
-`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
+Verilog 13, Yosys and OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with NumPy and pytest, Magic, netgen and KLayout (with
+its Python module in `$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the
 sign-off command installed on the build machine. `signoff run` judges every
 row of `signoff/bentar.toml` at every corner, and its last line is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -161,7 +180,10 @@ prints.
 | `crossings/` | the crossing corners and cases, outside CI |
 | `rtl/` | conversion logic and its d_cosim wrapper |
 | `benches/` | ngspice testbenches |
-| `bentar/` | Python: unit-capacitor budget, bench figures |
+| `bentar/` | Python: unit-capacitor budget, model and agreement benches, SNDR and code density, bench figures |
+| `model/` | real-number SystemVerilog model of the analog core and its run harness |
+| `tb/` | logic bench around the model and the reset test, Icarus |
+| `flow/` | OpenROAD flow settings, constraints and script for the conversion logic |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | pytest tests and their cases |
 | `doc/` | datasheet, design review and design notes |
