@@ -51,9 +51,7 @@ def estimate(text, cell):
             continue
         if kind != "x":
             raise BadInput(f"{where}: no area rule for {words[0]}")
-        device_index = max(index for index, word in enumerate(words) if "=" not in word)
-        device = words[device_index].lower()
-        values = budget.parameters(words[device_index + 1:], where)
+        _, device, values = budget.subcircuit_call(words, where)
         if "w" not in values or "l" not in values:
             raise BadInput(f"{where}: {device} needs w and l")
         width = budget.positive(f"{where}: w", values["w"])

@@ -506,6 +506,12 @@ def parameters(words, where):
     return values
 
 
+def subcircuit_call(words, where):
+    """Terminals, lower-case name and parameters of an x line: the last word without '=' names the device."""
+    device_index = max(index for index, word in enumerate(words) if "=" not in word)
+    return words[1:device_index], words[device_index].lower(), parameters(words[device_index + 1:], where)
+
+
 def multiplier(values, where):
     copies = values.pop("m", 1.0) * values.pop("mult", 1.0)
     if copies < 1 or copies != round(copies):
@@ -547,14 +553,12 @@ def read_array(path, cell="cdac_array"):
         kind = words[0][0].lower()
 
         if kind == "x":
-            device_index = max(index for index, word in enumerate(words) if "=" not in word)
-            device = words[device_index].lower()
+            terminals, device, values = subcircuit_call(words, where)
             if device != MIM_DEVICE:
                 raise BadInput(f"{where}: {device} is not a {MIM_DEVICE}")
-            nodes = [node(word) for word in words[1:device_index]]
+            nodes = [node(word) for word in terminals]
             if len(nodes) != 2:
                 raise BadInput(f"{where}: a MIM has two terminals, not {len(nodes)}")
-            values = parameters(words[device_index + 1:], where)
             copies = multiplier(values, where)
             if "w" not in values or "l" not in values or set(values) - {"w", "l"}:
                 raise BadInput(f"{where}: a MIM needs w and l only, not {sorted(values)}")

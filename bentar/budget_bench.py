@@ -160,15 +160,21 @@ def standard_cells(body, kit_models, directory):
             raise BadInput(f"{library} has no {name}")
         cells.append(found[0])
     path = directory / "standard_cells.spice"
-    path.write_text("* standard cells named by the comparator noise deck\n" + "\n\n".join(cells) + "\n")
+    path.write_text("* standard cells named by the deck run last\n" + "\n\n".join(cells) + "\n")
     return path
+
+
+def run_body(directory, name, title, header, netlist, body, kit_models):
+    """Run a deck body after the header and netlist, with the kit cells that it names, and return its log."""
+    cells = standard_cells(body, kit_models, directory)
+    deck = preamble(title, header, netlist) + f".include {cells}\n" + body
+    return ngspice.run_deck(directory, name, deck)
 
 
 def comparator_noise(directory, header, netlist, body, kit_models):
     """rms noise in nominal LSB of each mode, at every common mode the deck runs."""
-    cells = standard_cells(body, kit_models, directory)
-    deck = preamble("comparator noise", header, netlist) + f".include {cells}\n" + body
-    values = figures.every_value(ngspice.run_deck(directory, "comparator_noise", deck))
+    log = run_body(directory, "comparator_noise", "comparator noise", header, netlist, body, kit_models)
+    values = figures.every_value(log)
     return {mode: ngspice.required(values, f"noise_{mode}_lsb") for mode in ("fast", "quiet")}
 
 

@@ -22,7 +22,7 @@ import numpy as np
 
 from bentar import budget, budget_bench, figures, linearity, ngspice, spectrum
 from bentar.figures import BadInput, LSB_V
-from bentar.ngspice import SimulationFailed, preamble
+from bentar.ngspice import SimulationFailed
 
 ROOT = ngspice.ROOT
 
@@ -59,16 +59,13 @@ def corner_from_environment():
 
 def deck_run(corner, name, deck_path, title, extra=""):
     """Run a project deck (after its title) under the corner's header, netlist and kit cells."""
-    body = ngspice.flatten(deck_path, budget_bench.CELLS).split("\n", 1)[1]
-    body = re.sub(r"^\s*\.end\s*$", "", body, flags=re.IGNORECASE | re.MULTILINE)
+    body = re.sub(r"^\s*\.end\s*$", "", budget_bench.deck_body(deck_path), flags=re.IGNORECASE | re.MULTILINE)
     return run_body(corner, name, title, extra + body + "\n.end\n")
 
 
 def run_body(corner, name, title, body):
     kit_models = budget_bench.header_kit(budget.read_text(corner.header))[0]
-    cells = budget_bench.standard_cells(body, kit_models, corner.directory)
-    deck = preamble(title, corner.header, corner.netlist) + f".include {cells}\n" + body
-    return ngspice.run_deck(corner.directory, name, deck)
+    return budget_bench.run_body(corner.directory, name, title, corner.header, corner.netlist, body, kit_models)
 
 
 def printed(log, names):
