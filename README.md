@@ -132,12 +132,15 @@ time of each bench was not measured apart in this run.
 | `.ci/run` at commit 3d19b13 | 1016 s (16 min 56 s) | 7235 s (121 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 | `.ci/run` at commit b58c962 | 961 s (16 min 1 s) | 6798 s (113 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 | `.ci/run` at commit a97c1da | 1120 s (18 min 40 s) | 7194 s (120 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
+| `.ci/run` at commit 5aa7364 | 1016 s (16 min 56 s) | 6587 s (110 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 
 The CPU time stays under 180 CPU-minutes, so a 2-core machine finishes the
 run within CI's 120 minutes. The time of each bench was not measured apart.
 The run at a97c1da adds the model, agreement, switch_voltages, flow and logic
 benches and two planted faults (the model's and the logic's) to those
-before it, and gave the figures of the results table. The runs at 297913a,
+before it, and gave the figures of the results table. The run at 5aa7364
+follows a change to the command benches' Python helpers only and gave the
+same spec table, row for row. The runs at 297913a,
 3d19b13 and b58c962 differ only in netlist comments, documents, the list of
 open items, the regenerated fault patch and two lines of the budget
 script's printing, and gave the same figures as each other. The
