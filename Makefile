@@ -10,7 +10,8 @@ JOBS    ?= $(shell nproc)
 COSIM   := build/cosim/sar_cosim.so
 RTL     := rtl/sar_cosim.v rtl/sar_logic.sv
 
-.PHONY: all cosim array layout convert crossings test pytest signoff clean
+.PHONY: all cosim array layout convert crossings startup-orders sine-record narrow-droop signoff-bootstrapped \
+        test pytest signoff clean flow logic
 
 all: cosim array layout
 
@@ -73,6 +74,56 @@ crossings: all
 	  echo "== $$log"; grep -E '^($(CROSSING_LINES)) |rror' $$log; \
 	done | tee build/crossings/summary.txt
 
+# Start-up in both supply orders at the extreme corners, for both builds,
+# outside CI (CI runs DVDD first at tt)
+STARTUP_CONFIGS := bentar bentar_bootstrapped
+
+startup-orders: all
+	@mkdir -p build/startup
+	@for config in $(STARTUP_CONFIGS); do \
+	  for corner in tt ss_cold ff_hot; do \
+	    for first in 0 1; do \
+	      echo "$(SIGNOFF) sim signoff/$$config.toml startup --corner $$corner --at dvdd_first=$$first --out build/startup/$$config.$$corner.dvdd_first_$$first"; \
+	    done; \
+	  done; \
+	done > build/startup/commands.txt
+	@xargs -P $(JOBS) -I {} sh -c '{} > "$${1##* }.log" 2>&1 || echo "failed: {}"' sh {} < build/startup/commands.txt
+	@for log in build/startup/*.log; do \
+	  echo "== $$log"; grep -E '^startup |rror' $$log; \
+	done | tee build/startup/summary.txt
+
+# The coherent 128-point sine on transistors, eight shards of sixteen
+# conversions side by side, for both builds, outside CI
+RECORD_BUILDS  := transmission_gate bootstrapped
+RECORD_CORNERS := ss_cold tt
+
+sine-record: all
+	@status=0; for build in $(RECORD_BUILDS); do \
+	  for corner in $(RECORD_CORNERS); do \
+	    $(PYTHON) records/sine_record.py --build $$build --corner $$corner --jobs $(JOBS) || status=1; \
+	  done; \
+	done; exit $$status
+
+# Quiet-mode droop of each switch with its sampling devices split into
+# fingers of the kit model's narrower bin, at ff_hot, outside CI. The
+# narrow-finger fault patches serve, applied to copies.
+narrow-droop: all
+	@rm -rf build/narrow && mkdir -p build/narrow
+	patch -s -o build/narrow/transmission_gate.spice spice/sample_switch.spice tests/faults/gate_narrow_fingers.patch
+	patch -s -o build/narrow/bootstrapped.spice spice/sample_switch_bootstrapped.spice tests/faults/switch_narrow_fingers.patch
+	@for build in transmission_gate bootstrapped; do \
+	  $(SIGNOFF) sim signoff/bentar.toml switch --corner ff_hot -D build=$$build \
+	    -D switch=build/narrow/$$build.spice --out build/narrow/$$build > build/narrow/$$build.log 2>&1 \
+	    || echo "failed: $$build"; \
+	  echo "== $$build"; grep -E '^switch |rror' build/narrow/$$build.log; \
+	done
+
+# Every locked row on the bootstrapped switch, outside CI. The planted
+# circuit faults patch the transmission gate, so only the rows are run.
+signoff-bootstrapped: all
+	$(SIGNOFF) run signoff/bentar.toml -D build=bootstrapped \
+	  -D switch=spice/sample_switch_bootstrapped.spice --only spec -j $(JOBS)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -94,16 +145,12 @@ clean:
 # Logic layout
 # ----------------------------------------------------------------------
 
-.PHONY: flow
-
 flow:
 	$(PYTHON) flow/run_flow.py
 
 # ----------------------------------------------------------------------
 # Logic benches in Icarus
 # ----------------------------------------------------------------------
-
-.PHONY: logic
 
 logic:
 	$(PYTHON) tb/run_logic.py

@@ -11,7 +11,7 @@ vhalf half 0 {dvdd/2}
 
 * ---- controls ---------------------------------------------------------
 
-* hold to 20 ns (the sampling switch charges its bootstrap capacitor),
+* hold to 20 ns (a bootstrapped sampling switch charges its capacitor),
 * track 0.9 V until 100 ns, then b8 falls at 150 ns and b0 at 300 ns
 vsmp smp_src 0 pwl(0 0 20n 0 21n {dvdd} 100n {dvdd} 101n 0)
 vd8  d8_src  0 pwl(0 0 150n 0 151n {dvdd})

@@ -13,7 +13,9 @@ Bentar untrimmed offset of one mismatch sample
 * Inputs
 * ----------------------------------------------------------------------
 
-* Conversions 0 and 1 take 0 V, 2 takes +0.15 V and 3 takes -0.15 V.
+* Conversion 0 takes 0 V, 1 takes +0.15 V and 2 takes -0.15 V. The first
+* conversion after reset counts, as the start-up bench holds it equal to
+* the later ones.
 .param vin1 =  0
 .param vin2 =  0.15
 .param vin3 = -0.15
@@ -23,12 +25,12 @@ Bentar untrimmed offset of one mismatch sample
 
 vinp vinp_s 0 pwl(
 + 0              {vcm + vin1/2}
-+ {ta + 2*tconv} {vcm + vin1/2}  {tb + 2*tconv} {vcm + vin2/2}
-+ {ta + 3*tconv} {vcm + vin2/2}  {tb + 3*tconv} {vcm + vin3/2})
++ {ta + 1*tconv} {vcm + vin1/2}  {tb + 1*tconv} {vcm + vin2/2}
++ {ta + 2*tconv} {vcm + vin2/2}  {tb + 2*tconv} {vcm + vin3/2})
 vinn vinn_s 0 pwl(
 + 0              {vcm - vin1/2}
-+ {ta + 2*tconv} {vcm - vin1/2}  {tb + 2*tconv} {vcm - vin2/2}
-+ {ta + 3*tconv} {vcm - vin2/2}  {tb + 3*tconv} {vcm - vin3/2})
++ {ta + 1*tconv} {vcm - vin1/2}  {tb + 1*tconv} {vcm - vin2/2}
++ {ta + 2*tconv} {vcm - vin2/2}  {tb + 2*tconv} {vcm - vin3/2})
 
 vavdd avdd_s 0 {vdd}
 
@@ -41,11 +43,11 @@ vavdd avdd_s 0 {vdd}
 .save v(code) v(valid)
 * The step is capped at 0.5 ns, because without a cap ngspice stops with a
 * too-small time step at a logic event a few conversions in.
-.tran 0.1n {t_first + 4*tconv + 2*tclk} 0 0.5n
+.tran 0.1n {t_first + 3*tconv + 2*tclk} 0 0.5n
 
-.meas tran code1 find v(code) when v(valid)={dvdd/2} fall=2
-.meas tran code2 find v(code) when v(valid)={dvdd/2} fall=3
-.meas tran code3 find v(code) when v(valid)={dvdd/2} fall=4
+.meas tran code1 find v(code) when v(valid)={dvdd/2} fall=1
+.meas tran code2 find v(code) when v(valid)={dvdd/2} fall=2
+.meas tran code3 find v(code) when v(valid)={dvdd/2} fall=3
 
 .meas tran input1 param='vin1'
 .meas tran input2 param='vin2'

@@ -17,8 +17,8 @@ rdvdda dvdda_src dvdda 1
 
 * ---- sampling clock ---------------------------------------------------
 
-* hold to 20 ns, so that the bootstrap capacitors charge, track to
-* 100 ns, hold, track from 200 ns for 400 ns, hold from 600 ns
+* hold to 20 ns, so that a bootstrapped switch charges its capacitor,
+* track to 100 ns, hold, track from 200 ns for 400 ns, hold from 600 ns
 vsmp smp_src 0 pwl(0 0 20n 0 21n {dvdd} 100n {dvdd} 101n 0 200n 0 201n {dvdd} 600n {dvdd} 601n 0)
 rsmp smp_src smp_a 50
 vhalf half 0 {dvdd/2}
@@ -114,7 +114,7 @@ xarr6r tr6 vref vref vref vref vref vref vref vref vref vref 0 cdac_array
 
 * 5 uA drawn through the tracking switch while its input ramps from 0 V
 * at 250 ns to 1.2 V at 550 ns. The plate has no array, so it follows
-* the input within picoseconds and the drop is the switch's alone. The
+* the input within picoseconds and the drop is the switch's alone. A
 * bootstrap capacitor has charged in the holds before.
 xbuf4 smp_a 0 0 dvdd dvdd smp4 sky130_fd_sc_hd__buf_2
 vin4 in4_src 0 pwl(0 0 250n 0 550n 1.2)

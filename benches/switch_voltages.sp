@@ -10,8 +10,8 @@ vavdd avdd_s 0 {vdd}
 
 * ---- sampling clock ---------------------------------------------------
 
-* hold to 20 ns, so that the bootstrap capacitor charges, then track and
-* hold for 40 ns each, ending on the hold edge at 220 ns
+* hold to 20 ns, so that a bootstrapped switch charges its capacitor,
+* then track and hold for 40 ns each, ending on the hold edge at 220 ns
 vsmp smp_src 0 pwl(0 0 20n 0 21n {dvdd} 60n {dvdd} 61n 0 100n 0 101n {dvdd} 140n {dvdd} 141n 0 180n 0 181n {dvdd} 220n {dvdd} 221n 0)
 rsmp smp_src smp_a 50
 
@@ -40,113 +40,10 @@ xarr3 top3 vref vref vref vref vref vref vref vref vref vref 0 cdac_array
 .control
 
 * The stress peaks last 0.05 to 0.5 ns, so the step is held to 10 ps.
+* Every node is kept for the scan, which reads the switch's devices and
+* their terminals from the netlist that this run simulates.
 tran 10p 230n 0 10p
-
-* ---- devices of sample_switch -----------------------------------------
-
-* Name, drain, gate, source and bulk of every transistor, in the order of
-* spice/sample_switch.spice. The table is kept in step with the netlist
-* by hand.
-set table = (
-+ xinvn1   smpb   smp    avss   avss
-+ xinvp1   smpb   smp    avdd   avdd
-+ xinvn2   smpd   smpb   avss   avss
-+ xinvp2   smpd   smpb   avdd   avdd
-+ xinvn3   smpdb  smpd   avss   avss
-+ xinvp3   smpdb  smpd   avdd   avdd
-+ xswn     out    g      in     pwell
-+ xmc1     x      smpdb  avss   avss
-+ xmc2b    nc     smpd   avdd   y
-+ xmc2a    y      g      nc     y
-+ xms      g      z      y      y
-+ xmx      x      g      in     pwell
-+ xmz1     z      smp    nz     avss
-+ xmz2     nz     smpd   x      avss
-+ xmz3     z      smp    avdd   avdd
-+ xmz4     z      g      y      y
-+ xgo2     g      avdd   ng     avss
-+ xgo1     ng     smpb   avss   avss
-+ xpin     pwell  g      in     pwell
-+ xpss     pwell  smpdb  avss   avss
-+ )
-let count = $#table
-
-* ---- scan -------------------------------------------------------------
-
-* From the first track edge on, as the bootstrap capacitor starts empty.
-let after = time ge 20n
-let worst = 0
-let worst_time = 0
-set worst_pair = none
-
-foreach k 1 2 3
-  let node_in = v(in{$k})
-  let node_out = v(top{$k})
-  let node_smp = v(smp{$k})
-  let node_avdd = v(avdd)
-  let node_avss = 0 * time
-  let node_g = v(xsw{$k}.g)
-  let node_y = v(xsw{$k}.y)
-  let node_x = v(xsw{$k}.x)
-  let node_z = v(xsw{$k}.z)
-  let node_nz = v(xsw{$k}.nz)
-  let node_nc = v(xsw{$k}.nc)
-  let node_ng = v(xsw{$k}.ng)
-  let node_smpb = v(xsw{$k}.smpb)
-  let node_smpd = v(xsw{$k}.smpd)
-  let node_smpdb = v(xsw{$k}.smpdb)
-  let node_pwell = v(xsw{$k}.pwell)
-
-  let index = 1
-  while index < count
-    set device = $table[$&index]
-    let index = index + 1
-    set drain = $table[$&index]
-    let index = index + 1
-    set gate = $table[$&index]
-    let index = index + 1
-    set source = $table[$&index]
-    let index = index + 1
-    set bulk = $table[$&index]
-    let index = index + 1
-
-    let stress = abs(node_$gate - node_$source) * after
-    if vecmax(stress) > worst
-      let worst = vecmax(stress)
-      let worst_time = vecmax(time * (stress ge worst))
-      set worst_pair = "xsw{$k}.$device gate-source, $gate to $source"
-    end
-    let stress = abs(node_$gate - node_$drain) * after
-    if vecmax(stress) > worst
-      let worst = vecmax(stress)
-      let worst_time = vecmax(time * (stress ge worst))
-      set worst_pair = "xsw{$k}.$device gate-drain, $gate to $drain"
-    end
-    let stress = abs(node_$gate - node_$bulk) * after
-    if vecmax(stress) > worst
-      let worst = vecmax(stress)
-      let worst_time = vecmax(time * (stress ge worst))
-      set worst_pair = "xsw{$k}.$device gate-bulk, $gate to $bulk"
-    end
-    let stress = abs(node_$drain - node_$source) * after
-    if vecmax(stress) > worst
-      let worst = vecmax(stress)
-      let worst_time = vecmax(time * (stress ge worst))
-      set worst_pair = "xsw{$k}.$device drain-source, $drain to $source"
-    end
-  end
-end
-
-* Every inverter holds the whole supply across its off device, so a
-* smaller figure means that the scan missed its nodes.
-if worst < 0.9 * vecmax(node_avdd)
-  echo "device scan read less than the supply"
-  quit 1
-end
-
-let worst_time_ns = worst_time * 1e9
-echo "worst pair: $worst_pair at $&worst_time_ns ns"
-echo "device_voltage_max_v = $&worst"
+write switch_voltages.raw
 .endc
 
 .end

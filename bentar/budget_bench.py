@@ -164,11 +164,11 @@ def standard_cells(body, kit_models, directory):
     return path
 
 
-def run_body(directory, name, title, header, netlist, body, kit_models):
+def run_body(directory, name, title, header, netlist, body, kit_models, rawfile=None):
     """Run a deck body after the header and netlist, with the kit cells that it names, and return its log."""
     cells = standard_cells(body, kit_models, directory)
     deck = preamble(title, header, netlist) + f".include {cells}\n" + body
-    return ngspice.run_deck(directory, name, deck)
+    return ngspice.run_deck(directory, name, deck, rawfile)
 
 
 def comparator_noise(directory, header, netlist, body, kit_models):

@@ -27,15 +27,18 @@ from bentar.ngspice import SimulationFailed
 ROOT = ngspice.ROOT
 
 SWITCH_LEVELS_V = tuple(round(0.15 * level, 2) for level in range(9))
+HELD_LEVELS_V   = tuple(round(0.1 * level, 2) for level in range(13))
+SOURCE_OHM      = 1e3                # each input's source resistance in the benches
 DELAY_INPUTS_V  = (1e-3, 1e-4, 2e-5)
 DELAY_COMMONS_V = (0.6, 0.02)
 MISMATCH_SEED   = 20261224
 SINE_DBFS       = -1.0
 SINE_SAMPLES    = 4096
 SINE_CYCLES     = 2047
-RAMP_SAMPLES    = 20480
+RAMP_SAMPLES    = 81920
 RAMP_OVERRANGE  = 1.02
 MODEL_SOURCES   = ("model/bentar_model.sv", "model/converter_model.sv", "model/model_run.sv", "rtl/sar_logic.sv")
+HELD_SOURCES    = ("model/bentar_model.sv", "model/held_run.sv")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -80,20 +83,71 @@ def printed(log, names):
 # Block simulations
 # ----------------------------------------------------------------------
 
-def core_sampling(corner):
-    """Sampling gain and pedestal of the core's held top plates, and the b8 step of each side.
+def core_held(corner):
+    """Held top plates of each side against input, on a still input and on a ramp, and each side's b8 step."""
+    return core_values(deck_run(corner, "model_core", ROOT / "benches/model_core.sp", "model core"))
 
-    The array alone misses the capacitance that the held switch and the
-    comparator add to each plate, so the step is taken from the core."""
-    names = ["held_p_zero", "held_n_zero", "held_p_plus", "held_n_plus",
-             "held_p_minus", "held_n_minus", "step_p8", "step_n8"]
-    values = printed(deck_run(corner, "model_core", ROOT / "benches/model_core.sp", "model core"), names)
-    inputs = np.array([0.6, 0.6, 0.9, 0.3, 0.3, 0.9])
-    held = np.array([values[name] for name in names[:6]])
-    gain, pedestal = np.polyfit(inputs, held, 1)
-    return {"sample_gain": gain, "sample_pedestal_volt": pedestal,
-            "step_p8": budget.positive("b8 step, positive side", values["step_p8"]),
-            "step_n8": budget.positive("b8 step, negative side", values["step_n8"])}
+
+def core_values(log):
+    """The figures of a model_core run.
+
+    The levels are HELD_LEVELS_V. The ramps reach every level but the end
+    ones at the hold edge. The array alone misses the capacitance that
+    the held switch and the comparator add to each plate, so the step is
+    taken from the core."""
+    levels = range(len(HELD_LEVELS_V))
+    inner = levels[1:-1]
+    names = ([f"held_{side}{level}" for side in "pn" for level in levels]
+             + [f"ramp_{side}{level}" for side in "pn" for level in inner]
+             + ["ramp_slope_p", "ramp_slope_n", "step_p8", "step_n8"])
+    values = printed(log, names)
+    result = {"step_p8": budget.positive("b8 step, positive side", values["step_p8"]),
+              "step_n8": budget.positive("b8 step, negative side", values["step_n8"])}
+    for side, name in (("p", "positive"), ("n", "negative")):
+        held = np.array([values[f"held_{side}{level}"] for level in levels])
+        if np.any(np.diff(held) <= 0):
+            raise SimulationFailed(f"the {name} side's held top plate does not rise with its input: {held}")
+        result[f"held_{side}"] = held
+        result[f"ramp_{side}"] = np.array([values[f"ramp_{side}{level}"] for level in inner])
+        result[f"slope_{side}"] = values[f"ramp_slope_{side}"]
+    return result
+
+
+def sample_delays(levels, held, ramp_held, slope, taus):
+    """Delay of each level's sampling instant past the hold edge, beyond the model's tracking lag tau.
+
+    levels and held give a side's held value on a still input. ramp_held
+    holds the held values on a ramp of slope V/s that reaches each inner
+    level at the hold edge, and taus the model's time constant at every
+    level. The input that a ramp's held value stands for, read back
+    through the still curve, lies behind the edge by the side's lag. The
+    end levels take the delay of their neighbours."""
+    levels, held, ramp_held, taus = (np.asarray(array, dtype=float) for array in (levels, held, ramp_held, taus))
+    if len(levels) < 3 or held.shape != levels.shape or taus.shape != levels.shape or len(ramp_held) != len(levels) - 2:
+        raise BadInput("each level needs a held value and a time constant, and each inner level a ramp")
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(held) <= 0):
+        raise BadInput("the held values must rise with the levels")
+    if not math.isfinite(slope) or slope == 0:
+        raise BadInput(f"the ramp slope is {slope} V/s")
+    lags = (levels[1:-1] - np.interp(ramp_held, held, levels)) / slope
+    if np.any(lags <= 0):
+        raise SimulationFailed(f"a held value on a ramp is ahead of the input: lags {lags} s")
+    delays = taus[1:-1] - lags
+    return np.concatenate([delays[:1], delays, delays[-1:]])
+
+
+def rise_and_fall_delays(core, taus):
+    """Sampling delays at every level on a rising and on a falling input.
+
+    The two sides are the same circuit, and their ramps run opposite ways,
+    so one side gives the delays of either direction for both."""
+    delays = {side: sample_delays(HELD_LEVELS_V, core[f"held_{side}"], core[f"ramp_{side}"], core[f"slope_{side}"], taus)
+              for side in "pn"}
+    if core["slope_p"] > 0 > core["slope_n"]:
+        return delays["p"], delays["n"]
+    if core["slope_n"] > 0 > core["slope_p"]:
+        return delays["n"], delays["p"]
+    raise BadInput(f"the ramps of the two sides run the same way ({core['slope_p']:g} and {core['slope_n']:g} V/s)")
 
 
 def comparator_delays(corner):
@@ -203,22 +257,27 @@ def parameters(corner, noise_and_mismatch=True):
     devices = budget_bench.top_plate_devices(corner.directory, corner.header, corner.netlist)
     plate = dataclasses.replace(drawn.array, top_to_ground=drawn.array.top_to_ground + devices)
     switches = budget.Switches(max(switch_ohms), driver_ohms)
-    sampling = core_sampling(corner)
+    core = core_held(corner)
     delays = comparator_delays(corner)
 
     values = []
     for volt, ohm in zip(SWITCH_LEVELS_V, switch_ohms):
         values += [(f"switch_volt{len(values) // 2}", volt), (f"switch_ohm{len(values) // 2}", ohm)]
-    values.append(("plate_farad", budget.top_capacitance(plate, unit)))
-    values.append(("sample_gain", sampling["sample_gain"]))
-    values.append(("sample_pedestal_volt", sampling["sample_pedestal_volt"]))
+    plate_farad = budget.top_capacitance(plate, unit)
+    values += [("source_ohm", SOURCE_OHM), ("plate_farad", plate_farad)]
+    taus = (SOURCE_OHM + np.interp(HELD_LEVELS_V, SWITCH_LEVELS_V, switch_ohms)) * plate_farad
+    rise, fall = rise_and_fall_delays(core, taus)
+    for level, volt in enumerate(HELD_LEVELS_V):
+        values += [(f"held_volt{level}", volt), (f"held_p{level}_volt", core["held_p"][level]),
+                   (f"held_n{level}_volt", core["held_n"][level]),
+                   (f"sample_delay_rise{level}_s", rise[level]), (f"sample_delay_fall{level}_s", fall[level])]
 
     # Bit steps: the b8 step of the core, shared out by the extracted
     # branches; mismatch moves each side's branch by its own draw.
     branches = budget.branch_capacitances(drawn.array, unit)
     ratios = branches / branches[-1]
-    positive_weights = sampling["step_p8"] * ratios
-    negative_weights = sampling["step_n8"] * ratios
+    positive_weights = core["step_p8"] * ratios
+    negative_weights = core["step_n8"] * ratios
     if noise_and_mismatch:
         draw = np.random.default_rng(MISMATCH_SEED)
         sigma = budget.unit_mismatch(mim, drawn.width_um, drawn.length_um)
@@ -255,20 +314,57 @@ def write_parameters(path, values, note):
     Path(path).write_text("".join(lines))
 
 
+def held_curves(values):
+    """Input levels and the held top plate of each side at them, from a parameter list."""
+    table = dict(values)
+    count = sum(1 for name in table if re.fullmatch(r"held_volt\d+", name))
+    try:
+        levels, held_p, held_n = (np.array([table[f"{prefix}{level}{suffix}"] for level in range(count)])
+                                  for prefix, suffix in (("held_volt", ""), ("held_p", "_volt"), ("held_n", "_volt")))
+    except KeyError as missing:
+        raise BadInput(f"the parameters lack {missing}") from None
+    if count < 3 or np.any(np.diff(levels) <= 0):
+        raise BadInput(f"the held levels must be three or more, rising: {levels}")
+    return levels, held_p, held_n
+
+
+def differential_held(values):
+    """Differential inputs and held differential top plates, the negative side at the mirrored level.
+
+    The levels must be symmetric about their middle."""
+    levels, held_p, held_n = held_curves(values)
+    if not np.allclose(levels + levels[::-1], levels[0] + levels[-1], atol=1e-9):
+        raise BadInput(f"the held levels are not symmetric: {levels}")
+    return levels - levels[::-1], held_p - held_n[::-1]
+
+
+def sample_gain(values):
+    """Slope of the held differential top plate against the differential input, fitted over every level."""
+    inputs, held = differential_held(values)
+    return np.polyfit(inputs, held, 1)[0]
+
+
+def held_bend(values):
+    """Largest distance of the held differential top plate from its fitted line, in LSB."""
+    inputs, held = differential_held(values)
+    slope, intercept = np.polyfit(inputs, held, 1)
+    return float(np.max(np.abs(held - (intercept + slope * inputs)))) / LSB_V
+
+
 def full_scale(values):
     """Differential input at which the model's codes reach the top, in volts."""
     table = dict(values)
     top = sum(table[f"weight_{side}{bit}_volt"] for side in "pn" for bit in range(9)) / 2
-    return (top + table["weight_p0_volt"] / 2 + table["weight_n0_volt"] / 2) / table["sample_gain"]
+    return (top + table["weight_p0_volt"] / 2 + table["weight_n0_volt"] / 2) / sample_gain(values)
 
 
 # ----------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------
 
-def compile_model(directory):
-    target = Path(directory) / "model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / source) for source in MODEL_SOURCES],
+def compile_model(directory, sources=MODEL_SOURCES, name="model"):
+    target = Path(directory).resolve() / f"{name}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / source) for source in sources],
                             capture_output=True, text=True)
     if result.returncode != 0 or not target.is_file():
         raise SimulationFailed(f"iverilog failed: {result.stderr.strip() or result.stdout.strip()}")
@@ -278,13 +374,18 @@ def compile_model(directory):
 def run_model(directory, program, parameter_file, name, **settings):
     """Codes of one model run, written to NAME.codes in directory."""
     codes = Path(directory) / f"{name}.codes"
-    arguments = ["vvp", "-n", str(program), f"+model_parameters={parameter_file}", f"+codes={codes}"]
+    run_program(directory, program, name, parameter_file, codes=codes, **settings)
+    return codes
+
+
+def run_program(directory, program, name, parameter_file, **settings):
+    """Run a compiled model bench in directory with its settings as plusargs, logging to NAME.log."""
+    arguments = ["vvp", "-n", str(program), f"+model_parameters={parameter_file}"]
     arguments += [f"+{key}={value}" for key, value in settings.items()]
     result = subprocess.run(arguments, cwd=directory, capture_output=True, text=True)
     (Path(directory) / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", result.stdout + result.stderr):
         raise SimulationFailed(f"the model run {name} failed, see {name}.log")
-    return codes
 
 
 # ----------------------------------------------------------------------
@@ -307,6 +408,9 @@ def main(arguments):
         codes = run_model(corner.directory, program, parameter_file, f"sine_{mode}", stimulus="sine", quiet=quiet,
                           samples=SINE_SAMPLES, cycles=SINE_CYCLES, amplitude=f"{amplitude:.9g}")
         results[mode] = spectrum.analyse(spectrum.read_codes(codes, count=SINE_SAMPLES))
+    # The ramp gives about 80 hits a code. At 20 the worst DNL moved by
+    # 0.15 LSB with the noise draw alone (0.18 to 0.34 LSB, bootstrapped
+    # switch at ff_hot), half its limit, and at 80 by 0.01 LSB.
     ramp = run_model(corner.directory, program, parameter_file, "ramp", stimulus="ramp",
                      samples=RAMP_SAMPLES, amplitude=f"{scale * RAMP_OVERRANGE:.9g}")
     static = linearity.code_density(spectrum.read_codes(ramp, count=RAMP_SAMPLES))
@@ -319,6 +423,10 @@ def main(arguments):
     print(f"inl_lsb = {abs(static.inl_lsb):.4f}")
     print(f"hits_per_code = {static.hits_per_code:.2f}")
     print(f"full_scale_v = {scale:.5f}")
+    print(f"held_bend_lsb = {held_bend(values):.4f}")
+    delays = [value for name, value in values if name.startswith("sample_delay_")]
+    print(f"sample_delay_min_ns = {min(delays) * 1e9:.4f}")
+    print(f"sample_delay_max_ns = {max(delays) * 1e9:.4f}")
     print(f"sine_amplitude_v = {amplitude:.5f}")
 
 

@@ -77,15 +77,18 @@ def preamble(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n"
 
 
-def run_deck(directory, name, deck):
-    """Write NAME.sp in directory, run it with ngspice in batch mode there and return its log."""
+def run_deck(directory, name, deck, rawfile=None):
+    """Write NAME.sp in directory, run it with ngspice in batch mode there and return its log.
+
+    With rawfile, the saved vectors are written there too."""
     start_file()
     directory = Path(directory)
     deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log,
+        options = ["-r", str(rawfile)] if rawfile else []
+        result = subprocess.run(["ngspice", "-b", *options, deck_path.name], cwd=directory, stdout=log,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
     text = log_path.read_text()
     if result.returncode != 0:

@@ -7,7 +7,7 @@
 
 No window is applied, so the record must hold a whole number of periods
 with the sine in one bin. Noise and distortion are every bin but DC and
-the signal's own.
+the signal's own. A transistor record comes in shards, one run log each.
 """
 
 import math
@@ -18,10 +18,12 @@ from pathlib import Path
 
 import numpy as np
 
+from bentar import codes as bench_codes
 from bentar.figures import CODES, TOP_CODE, BadInput
 
-MIN_CODES  = 64
-FULL_SCALE = (CODES / 2) ** 2 / 2        # power of a full-scale sine, codes^2
+MIN_CODES   = 64
+SHARD_CODES = 16
+FULL_SCALE  = (CODES / 2) ** 2 / 2       # power of a full-scale sine, codes^2
 
 
 @dataclass(frozen=True)
@@ -63,6 +65,21 @@ def read_codes(path, count=None, minimum=MIN_CODES):
     if len(codes) < minimum:
         raise BadInput(f"{path} holds {len(codes)} codes, fewer than {minimum}")
     return np.array(codes, dtype=float)
+
+
+def shard_codes(log, shard, count=SHARD_CODES):
+    """Codes code1 .. codeN of one shard's run log, which must name the shard as shard_index."""
+    values = bench_codes.read_figures(log)
+    if values.get("shard_index") != shard:
+        raise BadInput(f"the log of shard {shard} names shard {values.get('shard_index', 'none')}")
+    return bench_codes.checked_codes(bench_codes.series(values, "code", count))
+
+
+def record_from_shards(logs, count=SHARD_CODES):
+    """The record of every shard's codes, shard 0 first, from their run logs in that order."""
+    if not logs:
+        raise BadInput("a record needs at least one shard")
+    return np.concatenate([shard_codes(log, shard, count) for shard, log in enumerate(logs)])
 
 
 # ----------------------------------------------------------------------

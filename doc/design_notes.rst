@@ -227,8 +227,8 @@ conducting (about 0.75 V at ss_cold), so 0.50 LSB of it was left after a line
 fit at ss_cold (``switch`` in the first cut's CI run), against 0.25 LSB. No
 transmission gate tried met that, quiet-mode droop at ff, 105 C, 1.62 V and
 the time-constant spread together, because on-current and leakage scale
-together. The switch is now one standard nfet whose gate a charged 400 fF
-capacitor holds one supply above the input while tracking, in a p-well that
+together. The second build's switch is one standard nfet whose gate a
+charged 400 fF capacitor holds one supply above the input while tracking, in a p-well that
 follows the input, so that its gate-source and body-source voltages do not
 depend on the input. The following failures were met on the way:
 
@@ -351,10 +351,155 @@ The attempts, each read with the same deck at tt and 1.98 V, were:
    error at ff_hot.
 
 None met the limit, and the best (attempt 7) costs tenfold tracking error at
-ff_hot, so the committed switch is kept and the row stays unmet and listed.
+ff_hot, so that switch was kept. Section 4.4 gives the redrawn switch that
+followed.
 Meeting it needs a change of structure, such as holding the rail-side
 nodes below the rail or cancelling the channel charge of xgo1, which was not
 built.
+
+4.4 The bootstrapped switch redrawn
+-----------------------------------
+
+The second build's switch was redrawn to three rules: delay from
+capacitance on minimum inverters,
+the bottom plate released only once the gate is up, and the gate's
+pull-down started only once the pfet that joins the capacitor to the gate
+is off. The phase chain is now seven minimum-length inverters (smpb, smpd,
+kick, kickb, pull, pullb, sink) whose delays come from 29 fF MIM loads. A
+46 fF MIM from kick lifts z by about 0.8 avdd at the hold edge, which turns
+xms off before the pull-down of g, a stack that needs kick and pull both
+high, starts. A low-threshold cascode xmcs, gated by x, sits between xms
+and g, so that no device sees y and g at once, and x is released by sink
+only after g is up. The attempts on ``switch_device_voltage`` were read with
+``switch_voltages`` on copies of the netlist (``signoff sim CONFIG
+switch_voltages -D switch=FILE``), tt and ff_hot:
+
+1. The review's trial (minimum inverters, four 29 fF loads, xmz1 and xmz2
+   swapped, a 0.42/0.5 pull-down on nz): 2.383 V at ff_hot and 2.244 V at
+   tt (xmz1, smp to x), against the 2.23 V that the review read, with loads
+   placed differently.
+2. The kick capacitor, the xmcs cascode, later phases, the p-well tied to x:
+   2.189 V at ff_hot, 1.974 V at tt. x fell to -0.2 V at the track edge.
+3. A stronger xmc1, a larger kick and a separate p-well again: 2.166 to
+   2.248 V at ff_hot. The charging pfet was gated by x, which dipped below
+   ground.
+4. One charging pfet gated by m, the p-well pulled down on pull: 2.037 V at
+   ff_hot, 1.869 V at tt, with every switch row met.
+5. Load and drive tuning against Miller bumps and the dip of x: 2.018 to
+   2.037 V at ff_hot, 1.84 to 1.93 V at ss_cold.
+6. A 57 fF load on x: 2.0153 V at ff_hot, 1.840 V at tt, 1.849 V at ss_cold.
+7. With the start-up changes below, xmc1 at 12 um: 2.0053 V at ff_hot,
+   1.840 V at tt, 1.825 V at ss_cold (adopted).
+
+A kit poly resistor of about 10 kOhm in series with smp inside the switch,
+with and without 29 fF after it, read 2.0052 and 2.0053 V at ff_hot and was
+not kept. The floor at ff_hot is the supply itself. The kit buffer
+(sky130_fd_sc_hd__buf_2) overshoots its own rail on its edges, 1.999 V into
+15 fF alone and 2.005 V into the switch, and every inverter's output is
+bumped a few mV past its rail when its input switches. Once smp is filtered,
+the worst reading is kickb and sink at up to 1.985 V and x dipping 29 mV
+below ground at the track edge, as xms turns on and g draws charge from y.
+The row reads 1.840 V at tt and 1.825 V at ss_cold, and stays unmet and
+listed at ff_hot with its best figure.
+
+The ``startup`` bench read 0.60 V of forward bias on this switch, xmc's
+source at avdd against its n-well on y, which lags avdd during the ramp
+because the well can only be refilled through a pfet channel once avdd
+passes its threshold. The attempts, each with the bench at tt
+(``signoff sim CONFIG startup --corner tt -D switch=FILE``):
+
+1. A charging pfet of low threshold, or a stronger one: 0.59 to 0.67 V, with
+   more tracking error.
+2. The bootstrap pfets in a well of their own, tied to avdd by a low-threshold
+   2/0.35 pfet gated by y and to y by one gated by x: 0.4555 V, because the
+   deep n-well lifted the p-well 0.46 V above x before xpss turned on.
+3. As 2, with a 4.7 um MIM on the p-well: 0.2314 V, but the x-gated tie
+   dragged the well down to the lagging y at ss_cold (0.326 V in a deck of
+   the switch alone).
+4. The avdd tie gated by m: 0.2351 V, with 0.375 LSB of tracking error at
+   ff_hot, as the tie conducted while tracking a 0 V input, where y sits
+   0.26 V below avdd. A 0.42/1 tie gave 0.2498 V and 0.12 LSB.
+5. A cross-coupled tie to y gated by avdd, with a 29 fF MIM from the well to
+   avdd: 0.1808 V, but 2.23 to 2.33 V across xmcs (gate to bulk) as the well
+   stayed above y while x fell at the hold edge.
+6. A stacked tie gated by a new phase, track, which is high from the fall
+   of smpb to the rise of sink: 0.2418 V, and 2.0171 V at ff_hot.
+7. As 6, with a 1/1 tie, the 29 fF MIM and xmc1 at 12 um: 0.1725 V at tt, the
+   worst junction then being xmx's drain (x) to the p-well (adopted).
+
+In the AVDD-first order (``--at dvdd_first=0``) the adopted switch reads
+0.4954 V at tt (0.7498 V before these changes), because with DVDD still low
+smp floats at 0.1 to 0.4 V, track stays high, and the tie to avdd is blocked
+until smp falls. That order runs outside CI and is listed.
+
+4.5 The transmission gate as the product's switch
+--------------------------------------------------
+
+The transmission gate is the sampling switch of ``signoff/bentar.toml`` again,
+and the bootstrapped switch is the second build (``signoff/bentar_bootstrapped.toml``).
+The first cut's gate, run on today's benches with the extracted array, read
+1.07 ns of time-constant spread at ss_cold (4.06 pF plate), 0.51 LSB of
+injection after a line fit at ss_cold and 0.22 LSB at ff_hot, 0.41 LSB of
+quiet-mode droop at ff_hot and 2.05 V across its devices at ff_hot.
+
+The gate was redrawn with local gate drivers on AVDD, one 8 um nfet finger
+and a 58/0.35 um low-threshold pfet in seven fingers. The nfet's 24 um had
+set the droop (about 120 pA at ff_hot), and one finger leaks about 45 pA,
+so the quiet-mode droop fell to 0.154 LSB at ff_hot without an attempt of
+its own. The pfet then carries the middle of the range at ss_cold, which
+holds the spread to 0.964 ns there.
+
+The injection row was then attempted three times, each with the switch
+bench at the three corners (``signoff sim signoff/bentar.toml switch
+--corner C -D switch=FILE``). The time-constant spread read 0.963 ns at
+ss_cold and the quiet droop 0.154 to 0.157 LSB at ff_hot in every attempt.
+
+===========================================================  =========  =========  =========
+Attempt, injection after a line fit                          ss_cold    tt         ff_hot
+===========================================================  =========  =========  =========
+1. Local drivers, 8 um nfet, 58 um pfet, nfet opens first    0.663 LSB  0.036 LSB  0.423 LSB
+2. As 1, with a 1 pF MIM on the input                        0.296 LSB  0.218 LSB  0.365 LSB
+3. As 2, both gates closing together (adopted)               0.283 LSB  0.222 LSB  0.326 LSB
+3b. As 2, pfet opening first                                 0.211 LSB  0.350 LSB  0.512 LSB
+===========================================================  =========  =========  =========
+
+The cause is the pfet's channel charge. The pfet must be 58 um wide for the
+spread at ss_cold, and where it conducts alone its charge lands on the plate,
+so the hold step bends at its threshold, about 0.75 V at ss_cold (right of
+the 0.6 V common mode) and about 0.3 V at ff_hot (left of it). The nfet
+cannot balance it, because leakage holds it to 8 um, about a fifteenth of the
+pfet's charge. The charge cannot return to the input either, as the input
+sits behind 1 kOhm with some 5 pF, far slower than a gate edge. The 1 pF
+capacitor on the input keeps the input node from bouncing while the gate
+closes, which halves the bend at ss_cold. Gate timing only moves the error
+between ss_cold and ff_hot, and about 70 variants of timing and input
+capacitance, screened on decks with fixed plate capacitors, found none below
+about 0.28 LSB at both corners at once. Attempt 3b meets the row at
+ss_cold, but its 0.51 LSB at ff_hot equals the first cut's figure at ss_cold,
+which gave 56.8 dB SNDR on transistors, so attempt 3 was adopted. A
+half-size dummy was not tried, because it changes the held voltage that the
+bench reads but not the plate's charge at the end of a conversion, when the
+plate sits near 0.02 V and the dummy is off. The row stays unmet and listed.
+
+The voltage across the gate's devices was attempted three times at ff_hot
+(``switch_voltages``):
+
+1. Local inverters with small phase inverters: 2.091 V. hold_n, a small
+   inverter on a small load, was kicked past the rail by the edge of gate_n.
+2. A stronger gate_p driver (8/12 um), 4 um well ties and 2/4 um phase
+   inverters: 2.048 V. The 12 um pull-up raised the injection at ff_hot to
+   about 0.41 LSB, and with a 6 um pull-up it read 2.050 V.
+3. A minimum hold_n inverter loaded by the 8 um p-well tie: 2.039 V
+   (adopted).
+
+The gates gate_p and gate_n still pass their rails by 50 to 60 mV at the
+track edge (Miller kick and coupling to the pfet's channel and well),
+hold_p by about 57 mV and smpb by about 30 mV. The floor is set outside the
+switch: the kit buffer's own smp reaches 1.997 to 1.998 V and -6 mV at
+ff_hot, and it drives the gates of the first inverters. With the limit
+equal to the top of the supply range, no switch with an inverter on smp
+meets the row at ff_hot. It reads 1.872 V at tt and 1.720 V at ss_cold, and
+stays unmet and listed.
 
 5 Crossings
 ===========
@@ -417,6 +562,43 @@ error and 23.3 uW with AVDD at 1.62 V and DVDD at 1.98 V (ss_cold), and
 0.60 LSB and 73.8 uW with AVDD at 1.98 V and DVDD at 1.62 V (ff_hot), against
 1 LSB. No block stopped working and no row missed at any crossing.
 
+The runs above were made with the bootstrapped switch as the product's.
+With the transmission gate of section 4.5 the same cases were run again
+(``make crossings``, the cases and commands as above), and the table below
+gives them. The comparator and kickback benches hold no switch and gave no
+wrong decision in any case.
+
+===================  ==========  ==========  ===========  ==========  =========  =========  ========
+Case                 Spread      Injection   Droop        Droop       Settle     Resolve    Kick
+                     (ns)        (LSB)       fast (LSB)   quiet (LSB) (ns)       fast (ns)  (LSB)
+===================  ==========  ==========  ===========  ==========  =========  =========  ========
+ss_hot               0.309       0.277       0.0094       0.148       3.85       8.98       0.044
+ff_low_supply        0.095       0.391       0.204        3.11        2.33       4.98       0.067
+ff_cold_low_supply   0.256       0.530       0.0004       0.0058      2.00       5.06       0.059
+ss_passives_low      0.572       0.318       0.0004       0.0058      2.67       9.50       0.012
+ff_passives_high     0.033       0.293       0.0068       0.111       2.78       3.94       0.128
+avdd_low_dvdd_high   0.888       0.226       0.0002       0.0037      3.14       11.13      0.014
+avdd_high_dvdd_low   0.020       0.472       0.011        0.176       2.34       3.48       0.104
+Limit                1           0.25        0.25         0.25        25         15
+===================  ==========  ==========  ===========  ==========  =========  =========  ========
+
+The gate misses two rows there. The injection error exceeds 0.25 LSB in
+most cases, as at the sign-off corners (section 4.5). At ff, 105 C and
+1.62 V the quiet-mode droop over 10 us is 3.11 LSB, and 0.204 LSB over the
+fast-mode hold, because the pfet's gate sits only 0.42 V above its source in
+hold and the low-threshold device leaks at 105 C. This is the first cut's
+case (1.53 LSB over 5 us with its wider gate). It is listed in
+``signoff/pending`` (``gate_droop_low_supply``), the datasheet keeps quiet
+mode at that supply and temperature to the bootstrapped build, and the
+quiet conversion of the eight inputs there still reads 0.53 LSB of code error
+(``quiet`` at ff_hot with ``--at vdd=1.62``, a single run). The split-supply
+cases converted the eight inputs with 0.68 LSB of code error and 23.3 uW
+(AVDD at 1.62 V, DVDD at 1.98 V, ss_cold) and 0.63 LSB and 115.5 uW (AVDD at
+1.98 V, DVDD at 1.62 V, ff_hot). In the second case smp comes from DVDD at
+1.62 V and drives the gate's first inverters on AVDD at 1.98 V, which
+leaves their pfets 0.36 V of gate drive while smp is high; the share of the
+power that this takes was not measured apart. No power row holds that case.
+
 6 Model, logic and flow
 =======================
 
@@ -474,3 +656,77 @@ tt (392 ohm to 334 kohm at ss_cold). The model's SNDR falls to 55.98 dB at tt
 and 7.6 dB at ss_cold against 56 dB (single runs of the model bench on a
 patched copy, ``signoff sim signoff/bentar.toml model --corner tt`` and
 ``--corner ss_cold``).
+
+The transmission gate's fault for the model is the one first planned, its
+low-threshold pfet drawn 3.5 um long in place of 0.35 um
+(``tests/faults/gate_long_pfet.patch``), for which the model bench read
+40.7 dB SNDR at ss_cold (a single run, ``signoff sim signoff/bentar.toml
+model --corner ss_cold -D switch=FILE`` on the patched netlist). With the
+bootstrapped switch of section 4.4, a 6 um x 6 um capacitor kept the model's
+SNDR at 59.5 dB at ss_cold (a single run of the model bench on the patched
+netlist), so that fault now draws the capacitor 5 um x 5 um (17.7 dB at
+ss_cold in the same bench).
+
+6.5 The hold step in the model
+------------------------------
+
+The model first took the held value as a straight line of the plate voltage,
+from held inputs of 0 and ±0.6 V. With the first cut's transmission gate it
+read 60.3 dB SNDR at ss_cold, where a coherent 128-point sine on transistors
+gave 56.8 dB, because the gate's hold step bends where its pfet stops
+conducting. The model now takes each side's held value at 13 input levels
+from 0 to 1.2 V, interpolated between them, and the switch's sampling delay
+at 11 levels for a rising and for a falling input, from one run of the core
+(``benches/model_core.sp``). The delay is the lag of a held value on a
+1 V/us ramp less the lag that the model's own tracking gives, (1 kOhm +
+R_switch) C_plate. It was 0.20 to 0.45 ns at ss_cold with the first cut's
+gate, smallest at mid-scale where both devices conduct, and -0.70 to
+-0.94 ns with the gate of section 4.5, whose 1 pF input capacitor adds about
+1 ns of lag ahead of the switch that the model's tracking does not hold. It
+differs by up to 50 ps between rising and falling inputs, also with a
+0.5 ns step cap.
+
+The row ``model_held_values`` compares the model's held differential values
+with the core's for a 492.1875 kHz sine at -1 dBFS, sixteen hold edges 5/16
+of a period apart (``benches/held_values.sp``). The table below gives the
+largest difference with each form of the model, from single runs of the
+agreement bench.
+
+=========================  ===============  ===============  ===============  ================  ================
+Model                      First cut, tt    First cut,       First cut,       Section 4.5, tt   Section 4.5,
+                                            ss_cold          ff_hot                             ss_cold
+=========================  ===============  ===============  ===============  ================  ================
+Straight line              0.32 LSB         1.27 LSB         1.11 LSB         1.23 LSB          1.29 LSB
+Curve                      0.22 LSB         0.33 LSB         0.14 LSB         1.21 LSB          1.10 LSB
+Curve and delay            0.009 LSB        0.028 LSB        0.042 LSB        0.020 LSB         0.033 LSB
+=========================  ===============  ===============  ===============  ================  ================
+
+With the curve and the delay, the model reads 56.5 dB SNDR and 58.9 dB SFDR
+at ss_cold with the first cut's gate, against 56.8 dB and 59.0 dB on
+transistors. The code-density ramp was lengthened from 20480 to 81920
+conversions (80 hits a code), because at 20 hits the bootstrapped build's
+worst DNL at ff_hot moved between 0.18 and 0.34 LSB with the noise seed
+alone, while with noise off both forms of the model gave 0.184 LSB.
+
+7 Start-up
+==========
+
+The ``startup`` bench ramps DVDD from 0 V over 10 us and AVDD, VREF and the
+inputs over 10 us from 2 us (or the reverse order), holds RST_N low until
+12.6 us and converts +0.2416 V three times. It reads the junctions of both
+sampling switches from the switch that the run simulates.
+
+The first deck held the inputs at their final values from time zero. With
+AVDD still at 0 V, the transmission gate's well tie xpinp, whose n-well sits
+on AVDD, was forward biased from the input by 0.72 V. An input above AVDD
+is outside what the IP allows, as for any CMOS input, so the deck now
+powers the input's source with AVDD, and the datasheet states the
+requirement. A deck with a 0.5 ns step cap took 20 minutes at tt without
+finishing while the machine was loaded, and ngspice measures nothing in a
+batch run that writes a rawfile, so the bench caps the step at 2 ns and
+reads the codes and the reset release from the rawfile.
+
+The gate of section 4.5 converts 622 three times at tt in the DVDD-first
+order (ideal code 615, 7 LSB from the gain error) with at most 0.16 V of
+forward bias (xswn's input to its p-well during the ramp), in a single run
+of the bench.

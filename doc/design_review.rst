@@ -263,3 +263,116 @@ table below gives each finding with what was done and what covers it.
      - Fixed. The datasheet allows quiet mode from 1 MHz to 2 MHz, and the
        quiet droop row holds for ten decisions at 1 MHz (10 us).
      - ``switch`` (row ``switch_droop_quiet``)
+
+5 Review of the signed-off converter and the plan for two builds
+=================================================================
+
+The netlists and waveforms of the converter as signed off with the
+bootstrapped switch were read, the plan for the two switch builds, start-up
+and calibration was read before it was fixed, and the project was tried
+from its README alone. The table below gives the findings on the switch, its
+two builds and the model's view of the hold step, with what was done and
+what covers each. The figures are from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - SW1
+     - The converter signed off by ``signoff/bentar.toml`` sampled through a
+       bootstrapped nfet, where the specification names CMOS
+       transmission-gate switches and the bootstrapped switch as later work.
+     - high
+     - Fixed. ``spice/sample_switch.spice`` is the transmission gate, which
+       ``signoff/bentar.toml`` judges on every locked row and every row of
+       the project's own, and the bootstrapped switch is a second build in
+       ``spice/sample_switch_bootstrapped.spice`` with its own
+       configuration.
+     - ``signoff/bentar.toml`` and ``signoff/bentar_bootstrapped.toml``, both
+       whole in CI
+   * - SW2
+     - The bootstrapped switch put 2.62 V across its devices at ff_hot
+       (2.33 V at tt), from long inverters that dump their channel charge and
+       from a pull-down that started before the boost was released.
+     - high
+     - Partly fixed. The phase chain takes its delay from MIM loads on
+       minimum inverters, the bottom plate is released after the gate is
+       up, and the gate's pull-down waits until a kick capacitor has turned
+       the joining pfet off. The worst reading is now SW2_FIGURE. At ff_hot
+       the limit equals the supply, and the kit buffer's own smp reaches
+       2.005 V there, so the row stays listed with that floor.
+     - ``switch_voltages`` (row ``switch_device_voltage``) in both
+       configurations
+   * - SW3
+     - Both switches keep their quiet-mode droop on 8 um fingers, where the
+       kit's nfet model leaks several times less per um than in narrower
+       fingers, a step between model bins.
+     - medium
+     - Each switch's droop was run with its sampling nfet in two 4 um
+       fingers at ff_hot (``make narrow-droop``, design notes), and the
+       datasheet states that the quiet-mode droop rests on the wide bin.
+     - ``make narrow-droop``, the narrow-finger faults of both
+       configurations
+   * - SW4
+     - Nothing shows start-up: with smp tracking during the ramp a junction
+       of the bootstrap forward-biases, and no bench fixes the order of
+       AVDD and DVDD.
+     - medium
+     - Fixed. The ``startup`` bench ramps the supplies from 0 V with reset
+       held, DVDD first, and converts three times. It reads the junctions
+       of the switch from its netlist. SW4_FIGURE
+     - ``startup`` at tt in both configurations (rows ``startup_*``),
+       ``make startup-orders``
+   * - SW5
+     - The boosted nodes g, y, x and z carried no wire load.
+     - low
+     - Fixed. Both switches carry estimated wire loads on their gate, well
+       and boosted nodes.
+     - ``switch_voltages``, ``switch`` (row ``switch_tau_spread``)
+   * - SW6
+     - The model took the held value as a straight line of the input, so it
+       read 60.3 dB SNDR at ss_cold with the first cut's gate, whose
+       transistors gave 56.8 dB.
+     - high
+     - Fixed. The model takes each side's held value against input at 13
+       levels and the sampling instant's delay against input, rising and
+       falling, from a run of the core. A row compares its held values with
+       the transistors' for a 492 kHz sine at sixteen phases. With the first
+       cut's gate the model now reads 56.5 dB at ss_cold. SW6_FIGURE
+     - ``agreement`` (row ``model_held_values``), ``model`` (row ``sndr``),
+       ``make sine-record``
+   * - CR4
+     - Moving ``signoff/bentar.toml`` to the transmission gate alone would
+       miss rows that the bootstrapped switch met, leave its two faults on a
+       netlist that no row simulates, and running every locked row for both
+       builds would cost about 230 CPU-minutes.
+     - high
+     - Fixed. The bootstrapped configuration holds the rows that the switch
+       changes, with its two faults, and the rest of the locked rows run for
+       it by ``make signoff-bootstrapped`` outside CI. CR4_FIGURE
+     - ``.ci/run`` (both configurations), the README's CPU table
+   * - CR7
+     - ``switch_injection`` and ``switch_droop_quiet`` were met by the
+       bootstrapped switch in ``signoff/bentar.toml`` and would be missed by
+       the transmission gate there.
+     - high
+     - The rows keep their limits on the gate. The droop row is met
+       (0.154 LSB at ff_hot, one 8 um nfet finger). The injection row had
+       three recorded attempts (design notes, section 4.5), the best of which
+       reads 0.283 LSB at ss_cold and 0.326 LSB at ff_hot, and stays listed.
+       The bootstrapped switch meets both in its own configuration.
+     - ``switch`` in both configurations, ``signoff/pending``
+   * - CR8
+     - A small bootstrap capacitor fails ``sndr``, which the bootstrapped
+       configuration would not hold, and ``sndr``, ``sizing_budget`` and
+       ``power_fast`` would leave CI for that build.
+     - medium
+     - Fixed. The bootstrapped configuration runs ``budget``, ``model`` and
+       ``power_fast``, and its small-capacitor fault is aimed at ``sndr``.
+     - fault ``switch_small_bootstrap_cap``, rows ``sndr``,
+       ``sizing_budget``, ``power_fast`` of ``signoff/bentar_bootstrapped.toml``

@@ -4,9 +4,7 @@
 
 `timescale 1ns/1ps
 
-module bentar_model #(
-  parameter real SOURCE_OHM = 1.0e3
-) (
+module bentar_model (
   input  real        vinp,
   input  real        vinn,
   input  logic       smp,
@@ -20,6 +18,7 @@ module bentar_model #(
 
   localparam int  BITS          = 9;
   localparam int  SWITCH_LEVELS = 9;
+  localparam int  HELD_LEVELS   = 13;
   localparam int  OFFSET_LEVELS = 5;
   localparam real STEP_S        = 50.0e-9;
   localparam real SETTLED_V     = 1.0e-9;
@@ -31,9 +30,13 @@ module bentar_model #(
 
   real switch_volt   [SWITCH_LEVELS];
   real switch_ohm    [SWITCH_LEVELS];
+  real source_ohm;
   real plate_farad;
-  real sample_gain;
-  real sample_pedestal;
+  real held_volt     [HELD_LEVELS];
+  real held_p_volt   [HELD_LEVELS];
+  real held_n_volt   [HELD_LEVELS];
+  real delay_rise_s  [HELD_LEVELS];
+  real delay_fall_s  [HELD_LEVELS];
   real thermal_sigma;
   real weight_p      [BITS];
   real weight_n      [BITS];
@@ -69,9 +72,15 @@ module bentar_model #(
       take($sformatf("switch_volt%0d", level), switch_volt[level]);
       take($sformatf("switch_ohm%0d", level), switch_ohm[level]);
     end
+    take("source_ohm", source_ohm);
     take("plate_farad", plate_farad);
-    take("sample_gain", sample_gain);
-    take("sample_pedestal_volt", sample_pedestal);
+    for (int level = 0; level < HELD_LEVELS; level++) begin
+      take($sformatf("held_volt%0d", level), held_volt[level]);
+      take($sformatf("held_p%0d_volt", level), held_p_volt[level]);
+      take($sformatf("held_n%0d_volt", level), held_n_volt[level]);
+      take($sformatf("sample_delay_rise%0d_s", level), delay_rise_s[level]);
+      take($sformatf("sample_delay_fall%0d_s", level), delay_fall_s[level]);
+    end
     take("thermal_sigma_volt", thermal_sigma);
     for (int bit_index = 0; bit_index < BITS; bit_index++) begin
       take($sformatf("weight_p%0d_volt", bit_index), weight_p[bit_index]);
@@ -103,6 +112,36 @@ module bentar_model #(
         return switch_ohm[level - 1] + (switch_ohm[level] - switch_ohm[level - 1])
                * (volt - switch_volt[level - 1]) / (switch_volt[level] - switch_volt[level - 1]);
     return switch_ohm[SWITCH_LEVELS - 1];
+  endfunction
+
+  function automatic int held_segment(input real plate);
+    int level;
+    level = 1;
+    while (level < HELD_LEVELS - 1 && plate > held_volt[level]) level++;
+    return level;
+  endfunction
+
+  // Beyond the end levels the end segments are extended, since a plate
+  // may track a little outside 0 to 1.2 V.
+  function automatic real held_at(input real plate, input bit negative);
+    int  level;
+    real low, high;
+    level = held_segment(plate);
+    low   = negative ? held_n_volt[level - 1] : held_p_volt[level - 1];
+    high  = negative ? held_n_volt[level]     : held_p_volt[level];
+    return low + (high - low) * (plate - held_volt[level - 1]) / (held_volt[level] - held_volt[level - 1]);
+  endfunction
+
+  function automatic real delay_at(input real plate, input bit falling);
+    int  level;
+    real low, high, fraction;
+    level    = held_segment(plate);
+    low      = falling ? delay_fall_s[level - 1] : delay_rise_s[level - 1];
+    high     = falling ? delay_fall_s[level]     : delay_rise_s[level];
+    fraction = (plate - held_volt[level - 1]) / (held_volt[level] - held_volt[level - 1]);
+    if (fraction < 0.0) fraction = 0.0;
+    if (fraction > 1.0) fraction = 1.0;
+    return low + (high - low) * fraction;
   endfunction
 
   function automatic real offset_at(input real common);
@@ -141,7 +180,7 @@ module bentar_model #(
       if (slope == 0.0 && $abs(plate - source) < SETTLED_V) return source;
       step   = seconds - elapsed;
       if (step > STEP_S) step = STEP_S;
-      tau    = (SOURCE_OHM + switch_resistance(plate)) * plate_farad;
+      tau    = (source_ohm + switch_resistance(plate)) * plate_farad;
       decay  = $exp(-step / tau);
       source = source + slope * step;
       plate  = source - slope * tau + (plate - (source - slope * step) + slope * tau) * decay;
@@ -178,8 +217,17 @@ module bentar_model #(
     end
 
   // ----------------------------------------------------------------
-  // Hold: pedestal and sampled thermal noise
+  // Hold: sampling instant, held value and sampled thermal noise
   // ----------------------------------------------------------------
+
+  // The switch opens later than its tracking lag alone gives, by a delay
+  // that depends on the plate and on whether it rises or falls. Until
+  // then the plate keeps moving at its tracking rate.
+  function automatic real sampled(input real plate, input real source);
+    real tau;
+    tau = (source_ohm + switch_resistance(plate)) * plate_farad;
+    return plate + delay_at(plate, source < plate) * (source - plate) / tau;
+  endfunction
 
   real held_p, held_n;
 
@@ -194,8 +242,8 @@ module bentar_model #(
 
   always @(negedge smp) begin
     catch_up();
-    held_p = sample_gain * plate_p + sample_pedestal + thermal_sigma * gaussian();
-    held_n = sample_gain * plate_n + sample_pedestal + thermal_sigma * gaussian();
+    held_p = held_at(sampled(plate_p, source_p), 1'b0) + thermal_sigma * gaussian();
+    held_n = held_at(sampled(plate_n, source_n), 1'b1) + thermal_sigma * gaussian();
   end
 
   initial begin

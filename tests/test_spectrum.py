@@ -87,3 +87,62 @@ def test_garbled_or_out_of_range_code_fails(tmp_path, line):
     path.write_text("512\n" * 100 + line + "\n" + "512\n" * 100)
     with pytest.raises(spectrum.BadInput, match="line 101"):
         spectrum.read_codes(path)
+
+
+# ----------------------------------------------------------------------
+# Shards
+# ----------------------------------------------------------------------
+
+RECORD = 128
+SHARDS = 8
+
+
+def shard_log(shard, codes, **changes):
+    lines = {f"code{index}": f"{code:.6e}" for index, code in enumerate(codes, start=1)}
+    lines["shard_index"] = f"{shard:.6e}"
+    lines.update(changes)
+    return "".join(f"{name:<20}=  {value}\n" for name, value in lines.items() if value is not None)
+
+
+def shard_logs(codes):
+    return [shard_log(shard, codes[16 * shard:16 * (shard + 1)]) for shard in range(SHARDS)]
+
+
+def test_shards_join_in_order():
+    codes = np.arange(RECORD) * 7 % 1024
+    record = spectrum.record_from_shards(shard_logs(codes))
+    assert list(record) == list(codes)
+
+
+def test_record_of_shards_reads_an_ideal_quantiser():
+    # The expected figure comes from a least-squares sine fit in time.
+    phase = 2 * np.pi * 63 * np.arange(RECORD) / RECORD
+    codes = np.floor(512 + 0.891 * 512 * np.sin(phase + 0.1))
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(RECORD)])
+    fit, *_ = np.linalg.lstsq(basis, codes, rcond=None)
+    residue = codes - basis @ fit
+    expected = 10 * np.log10((fit[0] ** 2 + fit[1] ** 2) / 2 / np.mean(residue ** 2))
+    result = spectrum.analyse(spectrum.record_from_shards(shard_logs(codes)))
+    assert result.signal_bin == 63
+    assert result.sndr_db == pytest.approx(expected, abs=0.01)
+
+
+def test_swapped_shards_fail():
+    logs = shard_logs(np.arange(RECORD) * 7 % 1024)
+    logs[2], logs[3] = logs[3], logs[2]
+    with pytest.raises(spectrum.BadInput, match="shard 2"):
+        spectrum.record_from_shards(logs)
+
+
+@pytest.mark.parametrize("change", [{"code16": None}, {"code3": "x"}, {"code5": "5.125e+02"},
+                                    {"code7": "1.024e+03"}, {"shard_index": None}])
+def test_missing_or_garbled_shard_fails(change):
+    logs = shard_logs(np.arange(RECORD) * 7 % 1024)
+    logs[4] = shard_log(4, np.arange(64, 80) * 7 % 1024, **change)
+    with pytest.raises(spectrum.BadInput):
+        spectrum.record_from_shards(logs)
+
+
+def test_no_shard_fails():
+    with pytest.raises(spectrum.BadInput):
+        spectrum.record_from_shards([])

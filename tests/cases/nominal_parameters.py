@@ -11,8 +11,10 @@ from pathlib import Path
 VREF_V          = 1.2
 BITS            = 9
 SWITCH_LEVELS   = 9
+HELD_LEVELS     = 13
 OFFSET_LEVELS   = 5
 SWITCH_OHM      = 115.0
+SOURCE_OHM      = 1000.0
 PLATE_FARAD     = 3.3e-12
 FAST_T0_S       = 2.0e-9
 FAST_TAU_S      = 0.1e-9
@@ -32,9 +34,12 @@ def values():
         table.append((f"switch_ohm{level}", SWITCH_OHM))
 
     # Plate and hold
+    table.append(("source_ohm", SOURCE_OHM))
     table.append(("plate_farad", PLATE_FARAD))
-    table.append(("sample_gain", 1.0))
-    table.append(("sample_pedestal_volt", 0.0))
+    for level in range(HELD_LEVELS):
+        volt = round(0.1 * level, 2)
+        table += [(f"held_volt{level}", volt), (f"held_p{level}_volt", volt), (f"held_n{level}_volt", volt),
+                  (f"sample_delay_rise{level}_s", 0.0), (f"sample_delay_fall{level}_s", 0.0)]
     table.append(("thermal_sigma_volt", 0.0))
 
     # Ideal binary weights
