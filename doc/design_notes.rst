@@ -538,19 +538,19 @@ The first drivers runs stopped, because the drivers deck still read ``vdd``
 for its logic supply where the crossing corners set ``dvdd``. The deck now
 reads ``dvdd``.
 
-===================  ==========  ==========  ==========  =========  =========  ========
-Case                 Injection   Droop       Droop       Settle     Resolve    Kick
-                     (LSB)       fast (LSB)  quiet (LSB) (ns)       fast (ns)  (LSB)
-===================  ==========  ==========  ==========  =========  =========  ========
-ss_hot               0.0031      0.0085      0.146       3.84       8.98       0.044
-ff_low_supply        0.0105      0.0119      0.189       2.33       4.98       0.067
-ff_cold_low_supply   0.0111      0.0000      0.0043      1.99       5.06       0.059
-ss_passives_low      0.0063      0.0000      0.0043      2.66       9.50       0.012
-ff_passives_high     0.0033      0.0077      0.120       2.78       3.94       0.128
-avdd_low_dvdd_high   0.0090      0.0009      0.0034      3.13       11.13      0.014
-avdd_high_dvdd_low   0.0104      0.0119      0.189       2.33       3.48       0.104
-Limit                0.25        0.25        0.25        25         15
-===================  ==========  ==========  ==========  =========  =========  ========
+===================  ==========  ==========  ===========  =========  =========  ========
+Case                 Injection   Droop       Droop        Settle     Resolve    Kick
+                     (LSB)       fast (LSB)  quiet (LSB)  (ns)       fast (ns)  (LSB)
+===================  ==========  ==========  ===========  =========  =========  ========
+ss_hot               0.0031      0.0085      0.146        3.84       8.98       0.044
+ff_low_supply        0.0105      0.0119      0.189        2.33       4.98       0.067
+ff_cold_low_supply   0.0111      0.0000      0.0043       1.99       5.06       0.059
+ss_passives_low      0.0063      0.0000      0.0043       2.66       9.50       0.012
+ff_passives_high     0.0033      0.0077      0.120        2.78       3.94       0.128
+avdd_low_dvdd_high   0.0090      0.0009      0.0034       3.13       11.13      0.014
+avdd_high_dvdd_low   0.0104      0.0119      0.189        2.33       3.48       0.104
+Limit                0.25        0.25        0.25         25         15
+===================  ==========  ==========  ===========  =========  =========  ========
 
 Every case gave no wrong decision in the comparator and kickback benches,
 a time-constant spread under 0.031 ns and a tracking error under 0.03 LSB.
@@ -568,19 +568,19 @@ With the transmission gate of section 4.5 the same cases were run again
 gives them. The comparator and kickback benches hold no switch and gave no
 wrong decision in any case.
 
-===================  ==========  ==========  ===========  ==========  =========  =========  ========
-Case                 Spread      Injection   Droop        Droop       Settle     Resolve    Kick
-                     (ns)        (LSB)       fast (LSB)   quiet (LSB) (ns)       fast (ns)  (LSB)
-===================  ==========  ==========  ===========  ==========  =========  =========  ========
-ss_hot               0.309       0.277       0.0094       0.148       3.85       8.98       0.044
-ff_low_supply        0.095       0.391       0.204        3.11        2.33       4.98       0.067
-ff_cold_low_supply   0.256       0.530       0.0004       0.0058      2.00       5.06       0.059
-ss_passives_low      0.572       0.318       0.0004       0.0058      2.67       9.50       0.012
-ff_passives_high     0.033       0.293       0.0068       0.111       2.78       3.94       0.128
-avdd_low_dvdd_high   0.888       0.226       0.0002       0.0037      3.14       11.13      0.014
-avdd_high_dvdd_low   0.020       0.472       0.011        0.176       2.34       3.48       0.104
-Limit                1           0.25        0.25         0.25        25         15
-===================  ==========  ==========  ===========  ==========  =========  =========  ========
+===================  ==========  ==========  ===========  ===========  =========  =========  ========
+Case                 Spread      Injection   Droop        Droop        Settle     Resolve    Kick
+                     (ns)        (LSB)       fast (LSB)   quiet (LSB)  (ns)       fast (ns)  (LSB)
+===================  ==========  ==========  ===========  ===========  =========  =========  ========
+ss_hot               0.309       0.277       0.0094       0.148        3.85       8.98       0.044
+ff_low_supply        0.095       0.391       0.204        3.11         2.33       4.98       0.067
+ff_cold_low_supply   0.256       0.530       0.0004       0.0058       2.00       5.06       0.059
+ss_passives_low      0.572       0.318       0.0004       0.0058       2.67       9.50       0.012
+ff_passives_high     0.033       0.293       0.0068       0.111        2.78       3.94       0.128
+avdd_low_dvdd_high   0.888       0.226       0.0002       0.0037       3.14       11.13      0.014
+avdd_high_dvdd_low   0.020       0.472       0.011        0.176        2.34       3.48       0.104
+Limit                1           0.25        0.25         0.25         25         15
+===================  ==========  ==========  ===========  ===========  =========  =========  ========
 
 The gate misses two rows there. The injection error exceeds 0.25 LSB in
 most cases, as at the sign-off corners (section 4.5). At ff, 105 C and
@@ -588,10 +588,11 @@ most cases, as at the sign-off corners (section 4.5). At ff, 105 C and
 fast-mode hold, because the pfet's gate sits only 0.42 V above its source in
 hold and the low-threshold device leaks at 105 C. This is the first cut's
 case (1.53 LSB over 5 us with its wider gate). It is listed in
-``signoff/pending`` (``gate_droop_low_supply``), the datasheet keeps quiet
-mode at that supply and temperature to the bootstrapped build, and the
-quiet conversion of the eight inputs there still reads 0.53 LSB of code error
-(``quiet`` at ff_hot with ``--at vdd=1.62``, a single run). The split-supply
+``signoff/pending`` (``gate_droop_low_supply``), and the datasheet states
+it (section 3.2). The redrawn bootstrapped switch of section 4.4 has not
+been run there. The quiet conversion of the eight inputs there still reads
+0.53 LSB of code error (``quiet`` at ff_hot with ``--at vdd=1.62``, a single
+run). The split-supply
 cases converted the eight inputs with 0.68 LSB of code error and 23.3 uW
 (AVDD at 1.62 V, DVDD at 1.98 V, ss_cold) and 0.63 LSB and 115.5 uW (AVDD at
 1.98 V, DVDD at 1.62 V, ff_hot). In the second case smp comes from DVDD at

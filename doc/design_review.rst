@@ -303,7 +303,8 @@ what covers each. The figures are from the CI run named in the README.
      - Partly fixed. The phase chain takes its delay from MIM loads on
        minimum inverters, the bottom plate is released after the gate is
        up, and the gate's pull-down waits until a kick capacitor has turned
-       the joining pfet off. The worst reading is now SW2_FIGURE. At ff_hot
+       the joining pfet off. The worst reading is now 2.0053 V at ff_hot
+       (1.840 V at tt, 1.825 V at ss_cold, CI run at b7f324b). At ff_hot
        the limit equals the supply, and the kit buffer's own smp reaches
        2.005 V there, so the row stays listed with that floor.
      - ``switch_voltages`` (row ``switch_device_voltage``) in both
@@ -325,7 +326,9 @@ what covers each. The figures are from the CI run named in the README.
      - medium
      - Fixed. The ``startup`` bench ramps the supplies from 0 V with reset
        held, DVDD first, and converts three times. It reads the junctions
-       of the switch from its netlist. SW4_FIGURE
+       of the switch from its netlist. In the CI run at b7f324b the first
+       code equals the third in both configurations, with at most 0.162 V
+       of forward bias on the gate and 0.173 V on the bootstrapped switch.
      - ``startup`` at tt in both configurations (rows ``startup_*``),
        ``make startup-orders``
    * - SW5
@@ -343,7 +346,10 @@ what covers each. The figures are from the CI run named in the README.
        levels and the sampling instant's delay against input, rising and
        falling, from a run of the core. A row compares its held values with
        the transistors' for a 492 kHz sine at sixteen phases. With the first
-       cut's gate the model now reads 56.5 dB at ss_cold. SW6_FIGURE
+       cut's gate the model now reads 56.5 dB at ss_cold. With the gate of
+       the design notes' section 4.5 it reads 57.95 dB at ss_cold, and its
+       held values are within 0.033 LSB of the transistors' (CI run at
+       b7f324b).
      - ``agreement`` (row ``model_held_values``), ``model`` (row ``sndr``),
        ``make sine-record``
    * - CR4
@@ -352,9 +358,11 @@ what covers each. The figures are from the CI run named in the README.
        netlist that no row simulates, and running every locked row for both
        builds would cost about 230 CPU-minutes.
      - high
-     - Fixed. The bootstrapped configuration holds the rows that the switch
-       changes, with its two faults, and the rest of the locked rows run for
-       it by ``make signoff-bootstrapped`` outside CI. CR4_FIGURE
+     - Partly fixed. The bootstrapped configuration holds the rows that the
+       switch changes, with its two faults, and the rest of the locked rows
+       run for it by ``make signoff-bootstrapped`` outside CI. The CI run at
+       b7f324b still took 253 CPU-minutes, over 180, and is listed as open
+       (``ci_cpu_time``).
      - ``.ci/run`` (both configurations), the README's CPU table
    * - CR7
      - ``switch_injection`` and ``switch_droop_quiet`` were met by the
@@ -376,3 +384,10 @@ what covers each. The figures are from the CI run named in the README.
        ``power_fast``, and its small-capacitor fault is aimed at ``sndr``.
      - fault ``switch_small_bootstrap_cap``, rows ``sndr``,
        ``sizing_budget``, ``power_fast`` of ``signoff/bentar_bootstrapped.toml``
+   * - DS1
+     - README and datasheet described the bootstrapped switch and its figures
+       after the gate shipped.
+     - medium
+     - Fixed. Both give the gate's figures from the CI run at b7f324b,
+       unmet rows included.
+     - README, datasheet

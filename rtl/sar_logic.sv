@@ -104,10 +104,10 @@ module sar_logic (
   // Sampling switches
   // ----------------------------------------------------------------
 
-  // The switches hold while reset is asserted, so that their bootstrap
-  // capacitors charge before the first conversion, and track from the
-  // release, which starts cycle 0. reset leaves a flip-flop, so the gate
-  // cannot glitch.
+  // The switches hold while reset is asserted, so that the bootstrapped
+  // build's capacitors charge before the first conversion, and track from
+  // the release, which starts cycle 0. reset leaves a flip-flop, so the
+  // gate cannot glitch.
   assign smp = tracking & !reset;
 
   // ----------------------------------------------------------------

@@ -4,7 +4,7 @@
 # ======================================================================
 """Write the model's spectrum, its INL and DNL, and the budget sweep.
 
-    python3 doc/figures/make_figures.py --run "CI run at 1a2b3c4" [--signoff build/signoff/bentar]
+    python3 doc/figures/make_figures.py --run "CI run at 1a2b3c4" [--signoff build/signoff/bentar-transmission_gate]
 
 The spectrum and linearity come from the model bench's corner with the
 lowest SNDR, and the sweep from the budget bench's corner with the largest
@@ -115,7 +115,7 @@ def budget_plot(folder, corner, run, limit=0.5):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run named on each plot")
-    parser.add_argument("--signoff", type=Path, default=Path("build/signoff/bentar"))
+    parser.add_argument("--signoff", type=Path, default=Path("build/signoff/bentar-transmission_gate"))
     arguments = parser.parse_args()
 
     sndr = corner_figures(arguments.signoff, "model", "sndr_db")
