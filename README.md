@@ -190,17 +190,22 @@ machine.
 | `.ci/run` at commit a97c1da | 1120 s (18 min 40 s) | 7194 s (120 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 | `.ci/run` at commit 5aa7364 | 1016 s (16 min 56 s) | 6587 s (110 CPU-minutes) | SIGNOFF OPEN (bentar), SIGNOFF PASS (cdac_array) |
 | `.ci/run` at commit b7f324b | 2495 s (41 min 35 s) | 15191 s (253 CPU-minutes) | SIGNOFF OPEN (bentar-transmission_gate), SIGNOFF OPEN (bentar_bootstrapped), SIGNOFF PASS (cdac_array) |
+| `.ci/run` at commit bef0056, `../shared` beside it | 2656 s (44 min 16 s) | 16087 s (268 CPU-minutes) | SIGNOFF OPEN (bentar-transmission_gate), SIGNOFF OPEN (bentar_bootstrapped), SIGNOFF PASS (cdac_array), lock passed in each |
 
 The run at b7f324b gave the figures of the results tables. It adds the
 second configuration (`signoff/bentar_bootstrapped.toml`), the `startup`
 bench and the model's held-value runs to those before it. Its sign-off
 steps took 1476 s (rows) and 297 s (faults) for `signoff/bentar.toml`,
 526 s and 156 s for `signoff/bentar_bootstrapped.toml`, and 15 s for
-`signoff/cdac_array.toml`, as `signoff run` printed them. The time of each
-bench was not measured apart. At 253 CPU-minutes the run is over the 180
-CPU-minutes that keep a 2-core machine within CI's 120 minutes (about 127
-minutes there), and its 42 minutes of wall time on 8 cores are over the
-30 minutes aimed at. The runs up to 5aa7364 stayed under 180 CPU-minutes.
+`signoff/cdac_array.toml`, as `signoff run` printed them. The run at
+bef0056 follows a change to documents, a comment and the plot script's
+default folder only, and gave the same figures in every configuration, with
+the lock compared against `../shared/lock`. The time of each bench was not
+measured apart. At 253 and 268 CPU-minutes both runs are
+over the 180 CPU-minutes that keep a 2-core machine within CI's 120 minutes
+(about 127 and 134 minutes there), and their 42 and 44 minutes of wall time
+on 8 cores are over the 30 minutes aimed at. The two runs differ in time
+only, and the difference was not traced. The runs up to 5aa7364 stayed under 180 CPU-minutes.
 The run at 5aa7364 follows a change to the command benches' Python helpers
 only and gave the same spec table as a97c1da, row for row. The runs at
 297913a, 3d19b13 and b58c962 differ only in netlist comments, documents,
